@@ -1,0 +1,3 @@
+* divtap bench supply
+
+vdd vdd 0 {vdd}

@@ -1,0 +1,27 @@
+* divtap core
+.include divtap_bias.sp
+.include divtap_amp.sp
+.include divtap_divider.sp
+.include divtap_clamp.sp
+
+.subckt divtap_core SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU VDD VSS
+
+* Control inverters
+xenbp ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xenbn ENB BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xenp PU ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xenn PU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xclbp CLB CLAMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xclbn CLB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xclp CLAMP_I CLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xcln CLAMP_I CLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Blocks
+xbias IBIAS PB PU VDD VSS divtap_bias
+xamp SEL FBI OUT PB ENB VDD VSS divtap_amp
+xdiv OUT FBO VSS divtap_divider
+xclamp OUT CLAMP_I VSS divtap_clamp
+
+* Wire load
+xcw1 OUT VSS cparasitic c=50f
+.ends divtap_core
