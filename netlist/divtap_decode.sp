@@ -3,61 +3,63 @@
 .subckt divtap_decode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5
 + BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS
 
-* Every PMOS has L 0.25 um, which leaks about a quarter of a 0.13 um device
-* at ff, 100 C. NMOS stay at 0.13 um, where the halo threshold leaks least.
-* The second B inverter is scaled to the tree gates of its bit. The BN
-* inverter is about two thirds of it, so its single edge lands with the
-* two-stage B edge.
+* Every NMOS has L 0.13 um, where the halo threshold leaks least. The first
+* B inverter has PMOS L 0.25 um, which leaks about a quarter as much at ff,
+* 100 C. The two line drivers keep PMOS L 0.13 um, so that their edges
+* track the NMOS from ss at 0 C to ff at 100 C. With L 0.25 um there, the
+* B to BN skew reached 80 ps at those corners.
+* The BN inverter is smaller than the second B inverter, so its single
+* edge lands with the two-stage B edge.
 
 * Bit 0, 32 level-1 gates on each line
-XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB0P1 BSTAGE0 CODE0 VDD VDD sg13_lv_pmos w=0.85u l=0.25u
-XB0N2 B0 BSTAGE0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XB0P2 B0 BSTAGE0 VDD VDD sg13_lv_pmos w=2.5u l=0.25u
-XBN0N BN0 CODE0 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-XBN0P BN0 CODE0 VDD VDD sg13_lv_pmos w=1.35u l=0.25u
+XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XB0P1 BSTAGE0 CODE0 VDD VDD sg13_lv_pmos w=0.75u l=0.25u
+XB0N2 B0 BSTAGE0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XB0P2 B0 BSTAGE0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XBN0N BN0 CODE0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XBN0P BN0 CODE0 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 
 * Bit 1, 16 level-2 gates on each line
-XB1N1 BSTAGE1 CODE1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XB1P1 BSTAGE1 CODE1 VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XB1N2 B1 BSTAGE1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XB1P2 B1 BSTAGE1 VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XBN1N BN1 CODE1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XBN1P BN1 CODE1 VDD VDD sg13_lv_pmos w=0.95u l=0.25u
+XB1N1 BSTAGE1 CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XB1P1 BSTAGE1 CODE1 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB1N2 B1 BSTAGE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB1P2 B1 BSTAGE1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XBN1N BN1 CODE1 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XBN1P BN1 CODE1 VDD VDD sg13_lv_pmos w=0.53u l=0.13u
 
 * Bit 2, 8 level-3 gates on each line
-XB2N1 BSTAGE2 CODE2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XB2P1 BSTAGE2 CODE2 VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XB2N2 B2 BSTAGE2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XB2P2 B2 BSTAGE2 VDD VDD sg13_lv_pmos w=1.5u l=0.25u
-XBN2N BN2 CODE2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XBN2P BN2 CODE2 VDD VDD sg13_lv_pmos w=0.95u l=0.25u
+XB2N1 BSTAGE2 CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XB2P1 BSTAGE2 CODE2 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB2N2 B2 BSTAGE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB2P2 B2 BSTAGE2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XBN2N BN2 CODE2 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XBN2P BN2 CODE2 VDD VDD sg13_lv_pmos w=0.53u l=0.13u
 
 * Bit 3, 4 level-4 gates on each line
 XB3N1 BSTAGE3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB3P1 BSTAGE3 CODE3 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
-XB3N2 B3 BSTAGE3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XB3P2 B3 BSTAGE3 VDD VDD sg13_lv_pmos w=1u l=0.25u
-XBN3N BN3 CODE3 VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-XBN3P BN3 CODE3 VDD VDD sg13_lv_pmos w=0.7u l=0.25u
+XB3N2 B3 BSTAGE3 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XB3P2 B3 BSTAGE3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XBN3N BN3 CODE3 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
+XBN3P BN3 CODE3 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 
 * Bit 4, 2 level-5 gates on each line
 XB4N1 BSTAGE4 CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB4P1 BSTAGE4 CODE4 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
-XB4N2 B4 BSTAGE4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XB4P2 B4 BSTAGE4 VDD VDD sg13_lv_pmos w=1u l=0.25u
-XBN4N BN4 CODE4 VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-XBN4P BN4 CODE4 VDD VDD sg13_lv_pmos w=0.7u l=0.25u
+XB4N2 B4 BSTAGE4 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XB4P2 B4 BSTAGE4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XBN4N BN4 CODE4 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
+XBN4P BN4 CODE4 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 
 * Bit 5, 1 level-6 gate on each line
-* The BN inverter is already at minimum width, so the B stage keeps the
-* bit 3 size to speed B up to it.
+* The BN inverter is at minimum width here, so the second B inverter
+* stays at the bit 3 size to bring the B edge forward to it.
 XB5N1 BSTAGE5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB5P1 BSTAGE5 CODE5 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
-XB5N2 B5 BSTAGE5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XB5P2 B5 BSTAGE5 VDD VDD sg13_lv_pmos w=1u l=0.25u
+XB5N2 B5 BSTAGE5 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+XB5P2 B5 BSTAGE5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XBN5N BN5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XBN5P BN5 CODE5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XBN5P BN5 CODE5 VDD VDD sg13_lv_pmos w=0.18u l=0.13u
 
 * Output lines
 * Bits 0 to 4 reach gates along the whole tree, about 250 um of Metal2 at

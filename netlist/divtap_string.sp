@@ -85,7 +85,7 @@ XDBOT1 T0 T0 VSS rppd w=2u l=12.1u
 * Foot switch
 * Minimum L keeps the halo threshold near 0.5 V, so the switch leaks less
 * when off than a longer device would. W 32 um in 8 fingers gives about
-* 37 ohm at ss, 0 C, 1.08 V on the gate, against 50 ohm allowed.
+* 36 ohm at ss, 0 C, 1.08 V on the gate, against 50 ohm allowed.
 XFOOT T0 PU VREFL VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * Tap wires

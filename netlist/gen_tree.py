@@ -33,7 +33,7 @@ SIZE_NOTES = {
     2: ["* W L at 0.25 um2, as at level 1"],
     3: [
         "* Levels 3 to 6 hold only 15 gates that are on. W 1 um halves their",
-        "* on resistance, so the tap 63 path stays near 55 kohm at ss, 0 C.",
+        "* on resistance, so the tap 63 path stays near 54 kohm at ss, 0 C.",
     ],
     4: ["* W 1 um, as at level 3"],
     5: ["* W 1 um, as at level 3"],

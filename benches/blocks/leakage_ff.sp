@@ -89,6 +89,7 @@ end
 
 * Find the worst SEL offset over every code
 set worst = 0
+set worst_code = 0
 set code = 0
 while $code < 64
   alterparam code=$code
@@ -102,7 +103,9 @@ while $code < 64
   let next = $code + 1
   set code = $&next
 end
+let worst_lsb = $worst / (0.3 / 64)
 echo "sel_offset_worst_v = $worst"
+echo "sel_offset_worst_lsb = $&worst_lsb"
 echo "sel_offset_worst_code = $worst_code"
 
 * Measure foot switch leakage in power-down

@@ -59,11 +59,12 @@ foreach code 63 0
   let probe = v(sel) - v(t$code)
   let ron = (probe - $drop_low) / 20n
   let vtap = v(t$code)
-  echo "v_tap$code = $&vtap"
-  echo "tree_ron_tap$code = $&ron"
+  echo "tap{$code}_v = $&vtap"
+  echo "tree_ron_tap{$code}_ohm = $&ron"
 end
 
 * Check that every code selects its own tap
+* Adjacent taps are 4.7 mV apart, so an error above 1 mV means a wrong tap.
 alterparam itest=0
 set misses = 0
 set worst = 0
