@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff clean
+.PHONY: all deps seq test chain signoff crossings plots clean
 
 all: seq
 
@@ -30,6 +30,18 @@ chain: deps seq
 signoff: deps seq
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@cat signoff/pending
+
+# Shortest benches at the corner crossings, outside CI
+CROSSINGS := ff_1p08V_100C ss_1p32V_0C ss_1p08V_100C_rbcs ff_1p32V_0C_rwcs ss_1p08V_0C_rbcs
+crossings: deps seq
+	@for corner in $(CROSSINGS); do for bench in transfer stability settling psrr wake; do \
+	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$${bench}_$$corner | grep '^row' || exit 1; done; done
+
+# Datasheet curves
+plots: deps seq
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_datasheet.py
 
 clean:
 	rm -rf build

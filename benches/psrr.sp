@@ -26,6 +26,7 @@ foreach k 32 63
   meas ac psrr_20m find psrr at=2e7
   meas ac tap_100k find tap at=1e5
   if $k = 32
+    print psrr > psrr_code32.txt
     echo "psrr_100k_db = $&psrr_100k"
     echo "psrr_1m_db = $&psrr_1m"
     echo "psrr_20m_db = $&psrr_20m"

@@ -27,23 +27,5 @@ lbreak fbo fbi 1e9
 cinject fbi inject 1
 vinject inject 0 0 ac 1
 
-.control
-foreach k 0 63
-  alterparam code = $k
-  reset
-  ac dec 40 100 1e9
-  let loop = -v(fbo) / v(fbi)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac loop_dc_db find loop_db at=100
-  meas ac fc_hz when loop_db=0
-  meas ac phase_c find loop_deg when loop_db=0
-  let pm_deg = 180 + phase_c
-  let gain_ol_db = loop_dc_db + 6.0206
-  let fc_mhz = fc_hz / 1e6
-  echo "pm_deg = $&pm_deg"
-  echo "fc_code$k""_mhz = $&fc_mhz"
-  echo "gain_ol_code$k""_db = $&gain_ol_db"
-end
-.endc
+.include $ROOT/benches/measure/loop_gain.sp
 .end

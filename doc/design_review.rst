@@ -30,7 +30,9 @@ drawn yet.
        string and reaches OUT at about -42 dB at 100 kHz.
      - major
      - Level 1 and 2 gates at W L of 0.25 um2 or less, wider gates only at
-       levels 3 to 6; the pair's n-well on its common source.
+       levels 3 to 6; the pair's n-well on its common source. The tap ripple is
+       still -50.7 dB at 100 kHz, code 32, ff, against a budget of -56 dB at the
+       tap, and this path sets the PSRR (44.8 dB). Listed as an unmet budget.
      - psrr at codes 32 and 63 prints ``tap_ripple_100k_db``
    * - R3
      - Open-loop gain is lowest at ff, 100 C, code 63, and the finite-gain error
@@ -38,8 +40,9 @@ drawn yet.
      - major
      - Gain budget at OUT = 0.891 V at every corner. The lv NMOS Early voltage
        of 1 to 3 V held the simple mirror to about 35 dB in the first stage, so
-       the mirror is cascoded. The budget of 66 dB is not reached (about 54 dB at
-       ff, code 63); the error it leaves is within the abs_error row.
+       the mirror is cascoded. The budget of 66 dB is not reached at ff (54.0 dB
+       at code 0, 55.9 dB at code 63); the error it leaves, 0.19 LSB at code 63,
+       is within the abs_error row. Listed as an unmet budget.
      - stability prints ``gain_ol_code0_db`` and ``gain_ol_code63_db``;
        transfer prints ``err_code63_lsb``
    * - R4

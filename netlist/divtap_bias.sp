@@ -2,14 +2,14 @@
 .subckt divtap_bias IBIAS PB EN_I VDD VSS
 
 * PMOS diode, unit of every current source on PB
-* w/l 10u/2u: 5 uA at about 0.5 um2 per uA keeps Vsg near threshold, so the tail keeps headroom at ss
+* 10u/2u at 5 uA runs near weak inversion, so the tail and output sources keep headroom at ss
 xdiode PB PB VDD VDD sg13_lv_pmos w=10u l=2u ng=2
 
 * Isolation from the pin
 * 40 kohm of rppd keeps the pin's 1 pF off PB, so the bootstrap cap settles PB in well under 300 ns
 xriso PB nsw VSS rppd w=1u l=77u
 xriso2 nsw nsw2 VSS rppd w=1u l=77u
-* NMOS switch, gate at VDD when on: short channel for low leakage in power-down, w 2u gives a 50 mV drop at 5 uA
+* NMOS switch, gate at VDD when on: short channel for low leakage in power-down; 2u drops under 11 mV at 5 uA
 xsw nsw2 EN_I IBIAS VSS sg13_lv_nmos w=2u l=0.13u
 
 * Bootstrap cap from PB to VDD

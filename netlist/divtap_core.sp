@@ -7,6 +7,7 @@
 .subckt divtap_core SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU VDD VSS
 
 * Control inverters
+* Short channel, where the lv NMOS leaks least; PU is wider to drive the 32 um foot switch
 xenbp ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xenbn ENB BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xenp PU ENB VDD VDD sg13_lv_pmos w=1u l=0.13u

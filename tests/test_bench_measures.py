@@ -1,0 +1,189 @@
+"""Measurement code of the settling, ripple, stability, chain and wake benches."""
+import cmath
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).with_name("cases")
+LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
+
+LSB = (0.45 - 0.15) / 32
+SETTLE_FIGURES = ("settle_us", "slope_v_per_us")
+RIPPLE_FIGURES = ("psrr_tran_1m_db", "psrr_ac_1m_db", "psrr_delta_db")
+LOOP_FIGURES = ("pm_deg", "fc_code0_mhz", "gain_ol_code0_db", "fc_code63_mhz", "gain_ol_code63_db")
+
+
+def simulate(name, tmp_path):
+    """Run a case deck as the sign-off tool would, and return the exit code and the printed lines."""
+    deck = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+    (tmp_path / name).write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            printed.setdefault(match[1], []).append(match[2])
+    return result.returncode, printed
+
+
+def figure(printed, name):
+    (value,) = printed[name]
+    return float(value)
+
+
+def assert_refused(code, printed, names):
+    assert code != 0
+    assert not set(names) & set(printed)
+
+
+# Settling
+
+def test_settle_first_order(tmp_path):
+    # A 0.6 V step through 60 ns comes within 0.5 LSB after tau ln(0.6 V / 0.5 LSB)
+    code, printed = simulate("settle_first_order.sp", tmp_path)
+    assert code == 0
+    tau = 60e-9
+    assert figure(printed, "settle_us") == pytest.approx(tau * math.log(0.6 / (0.5 * LSB)) * 1e6, rel=0.01)
+    assert figure(printed, "slope_v_per_us") == pytest.approx(0.6 * 0.6 / (tau * math.log(4)) / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("name, last_bump", [("settle_big_bump_first.sp", 10e-3),
+                                             ("settle_big_bump_last.sp", 20e-3)])
+def test_settle_takes_the_last_exit(name, last_bump, tmp_path):
+    # The later bump's falling edge leaves the band whichever bump is larger
+    code, printed = simulate(name, tmp_path)
+    assert code == 0
+    exit_time = 2.7e-6 + 0.1e-6 * (1 - 0.5 * LSB / last_bump)
+    assert figure(printed, "settle_us") == pytest.approx((exit_time - 1e-6) * 1e6, abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["settle_ringing.sp", "settle_no_step.sp", "settle_tiny_step.sp",
+                                  "settle_falling.sp", "settle_missing_out.sp"])
+def test_settle_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), SETTLE_FIGURES)
+
+
+# Ripple
+
+def test_ripple_known(tmp_path):
+    # OUT carries 0.5 mV in phase with the 5 mV on VDD and 0.5 mV in quadrature that ac does not see
+    code, printed = simulate("ripple_known.sp", tmp_path)
+    assert code == 0
+    tran_db = 20 * math.log10(5 / math.hypot(0.5, 0.5))
+    assert figure(printed, "psrr_tran_1m_db") == pytest.approx(tran_db, abs=0.05)
+    assert figure(printed, "psrr_ac_1m_db") == pytest.approx(20, abs=0.01)
+    assert figure(printed, "psrr_delta_db") == pytest.approx(tran_db - 20, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["ripple_flat_supply.sp", "ripple_missing_out.sp",
+                                  "ripple_renamed_supply.sp"])
+def test_ripple_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), RIPPLE_FIGURES)
+
+
+# Loop gain
+
+def two_pole(dc_gain):
+    """Crossover, phase margin and open-loop gain of the case decks' loop."""
+    first = 1 / (2 * math.pi * 1e3 * 15.9155e-9)
+    second = 1 / (2 * math.pi * 1e3 * 10.6103e-12)
+
+    def loop(frequency):
+        return dc_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+    # Bisect for the 0 dB crossing on a log scale
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    margin = 180 + math.degrees(cmath.phase(loop(low)))
+    return low, margin, 20 * math.log10(abs(loop(100))) + 6.0206
+
+
+def test_loop_known(tmp_path):
+    code, printed = simulate("loop_two_pole.sp", tmp_path)
+    assert code == 0
+    margins = [float(value) for value in printed["pm_deg"]]
+    assert len(margins) == 2
+
+    # Check each code against its own DC gain
+    for k, dc_gain, margin in ((0, 1000, margins[0]), (63, 2000, margins[1])):
+        crossover, expected_margin, gain_ol = two_pole(dc_gain)
+        assert margin == pytest.approx(expected_margin, abs=0.3)
+        assert figure(printed, f"fc_code{k}_mhz") == pytest.approx(crossover / 1e6, rel=0.005)
+        assert figure(printed, f"gain_ol_code{k}_db") == pytest.approx(gain_ol, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["loop_inverted.sp", "loop_no_crossover.sp", "loop_missing_fbo.sp"])
+def test_loop_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), LOOP_FIGURES)
+
+
+# Chain check points
+
+CHAIN_FIGURES = ("error_lsb", "error_first_lsb", "error_pd_lsb", "ready_us", "ibias_pin_ua")
+
+
+@pytest.mark.parametrize("name, worst, first, power_down", [("chain_first_worst.sp", 0.3, 0.3, 0.02),
+                                                            ("chain_last_worst.sp", 0.3, 0.1, 0.3)])
+def test_chain_takes_the_worst_check_point(name, worst, first, power_down, tmp_path):
+    # The largest error wins whether it comes first or last
+    code, printed = simulate(name, tmp_path)
+    assert code == 0
+    assert figure(printed, "error_lsb") == pytest.approx(worst, abs=0.002)
+    assert figure(printed, "error_first_lsb") == pytest.approx(first, abs=0.002)
+    assert figure(printed, "error_pd_lsb") == pytest.approx(power_down, abs=0.002)
+    assert figure(printed, "ready_us") == pytest.approx(1.9, abs=0.001)
+    assert figure(printed, "ibias_pin_ua") == pytest.approx(5.0, rel=0.001)
+
+
+@pytest.mark.parametrize("name", ["chain_no_ready.sp", "chain_missing_out.sp"])
+def test_chain_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), CHAIN_FIGURES)
+
+
+# Wake
+
+WAKE_FIGURES = ("ready_us", "ready_error_lsb", "pb_settle_ns", "ibias_pin_ua")
+
+
+def test_wake_known(tmp_path):
+    # PB falls 0.5 V on 50 ns, so it is within 10 mV after 50 ns ln(50)
+    code, printed = simulate("wake_known.sp", tmp_path)
+    assert code == 0
+    assert figure(printed, "ready_us") == pytest.approx(1.905, abs=0.001)
+    assert figure(printed, "ready_error_lsb") == pytest.approx(0.2, abs=0.002)
+    assert figure(printed, "pb_settle_ns") == pytest.approx(50 * math.log(50), abs=1.0)
+    assert figure(printed, "ibias_pin_ua") == pytest.approx(5.0, rel=0.001)
+
+
+@pytest.mark.parametrize("name", ["wake_no_ready.sp", "wake_flat_pb.sp"])
+def test_wake_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), WAKE_FIGURES)
+
+
+# Transfer
+
+TRANSFER_FIGURES = ("abs_error_lsb", "err_code0_lsb", "err_code63_lsb", "dnl_max_lsb")
+
+
+@pytest.mark.parametrize("name, worst, code63, dnl", [("transfer_low_worst.sp", 0.25, 0.05, 0.25),
+                                                      ("transfer_high_worst.sp", 0.3, -0.05, 0.3)])
+def test_transfer_takes_the_worst_code(name, worst, code63, dnl, tmp_path):
+    # The largest error wins at a low code and at a high one, and the sign at code 63 is kept
+    code, printed = simulate(name, tmp_path)
+    assert code == 0
+    assert figure(printed, "abs_error_lsb") == pytest.approx(worst, abs=1e-4)
+    assert figure(printed, "err_code0_lsb") == pytest.approx(0, abs=1e-4)
+    assert figure(printed, "err_code63_lsb") == pytest.approx(code63, abs=1e-4)
+    assert figure(printed, "dnl_max_lsb") == pytest.approx(dnl, abs=1e-4)
+
+
+def test_transfer_missing_output_fails(tmp_path):
+    assert_refused(*simulate("transfer_missing_out.sp", tmp_path), TRANSFER_FIGURES)
