@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff crossings plots clean
+.PHONY: all deps seq test chain signoff crossings offset300 plots clean
 
 all: seq
 
@@ -37,6 +37,10 @@ crossings: deps seq
 	@for corner in $(CROSSINGS); do for bench in transfer stability settling psrr wake; do \
 	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$${bench}_$$corner | grep '^row' || exit 1; done; done
+
+# Offset over 300 mismatch samples, outside CI
+offset300: deps seq
+	signoff sim signoff/divtap.toml offset --corner tt_1p20V_25C --samples 300 --out build/offset300
 
 # Datasheet curves
 plots: deps seq

@@ -72,7 +72,8 @@ drawn yet.
        2.56 mV prints above 2.8 mV in about one draw in five.
      - major
      - Pair 64 um2 a side; mirror 64 um2 a side in strong inversion.
-     - offset (30 samples); the 300-sample run is not built yet
+     - offset (30 samples at each corner); ``make offset300`` gives 2.08 mV
+       for mean plus 3 sigma over 300 samples at tt
    * - R8
      - Slew was computed from the second-stage current, not I_tail/Cc.
      - minor

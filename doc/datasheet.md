@@ -45,7 +45,7 @@ The three corners of sign-off are tt at 1.20 V and 25 C, ss at 1.08 V and 0 C (r
 | Error at code 0 | | 0.136 | 0.160 | 0.125 | | LSB |
 | Error at code 63 | | -0.079 | -0.048 | -0.191 | | LSB |
 | Largest DNL | | 0.004 | 0.005 | 0.009 | | LSB |
-| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | 2.27 | | | 2.8 | mV |
+| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | 2.27 | 2.38 at the worst of ss and ff | | 2.8 | mV |
 | PSRR at 100 kHz | code 32 | 46.2 | 45.6 | 44.8 | 40 | dB |
 | PSRR at 1 MHz | code 32 | 23.2 | 22.6 | 22.8 | | dB |
 | PSRR at 20 MHz | code 32 | 22.4 | 23.5 | 21.5 | 20 (stretch) | dB |
@@ -56,8 +56,8 @@ The three corners of sign-off are tt at 1.20 V and 25 C, ss at 1.08 V and 0 C (r
 | Settling, code 0 to 63 | within 0.5 LSB | 0.36 | 0.39 | 0.52 | 1.0 | us |
 | Slew, 20 to 80% | code 0 to 63 | 2.04 | 1.89 | 2.11 | | V/us |
 | Glitch area | codes 31 to 32 and back | 24.5 to 33.7 over corners | | | 0.5 (stretch) | LSB ns |
-| Active current | VDD and references, code 63 | 57.8 | | 59.3 | 120 (tt) | uA |
-| Power-down current | VDD and references, sequencer excluded | 1.8 | | 80.3 | 200 (ff) | nA |
+| Active current | VDD and references, code 63 | 57.8 | 56.1 | 59.3 | 120 (tt) | uA |
+| Power-down current | VDD and references, sequencer excluded | 1.8 | 1.2 | 80.3 | 200 (ff) | nA |
 
 The PSRR is set by VDD ripple on the gates of the conducting pass gates, which couples into the string. Below the loop's bandwidth the buffer passes that tap ripple to OUT with its gain of 2, so the PSRR falls to a minimum of about 12 dB near 3 MHz and recovers above it. A 5 mV ripple near 3 MHz therefore moves OUT by about 1.3 mV (0.13 LSB).
 
@@ -67,7 +67,9 @@ The two curves below are drawn by `scripts/plot_datasheet.py` from `signoff sim`
 
 ![Absolute error of every code](plots/transfer_error.png)
 
-The power-down current at ff is 46 nA in the decode (which stays powered and drives the tree's gates), 33 nA in the core and 1.3 nA from the references. The offset row is run at tt only by the specification's row; the project's own rows in the configuration run it at ss and ff too. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
+The power-down current at ff is 46 nA in the decode (which stays powered and drives the tree's gates), 33 nA in the core and 1.3 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
+
+The specification's offset row runs 30 samples at tt. The project's own row runs the same 30 samples at ss and ff as well, and the worst of the three corners is 2.38 mV at ss. Over 300 samples at tt (`make offset300`, 2026-12-25, schematic) the mean is 0.10 mV and sigma 0.66 mV, so the mean plus 3 sigma is 2.08 mV.
 
 ## Wake and power-down
 
@@ -96,4 +98,4 @@ The shortest benches of each block were also run once at crossings of the ranges
 
 ## Not yet characterised
 
-The core layout, the extracted-core figures, the Verilog-A model, the sequencer's own testbench, reset test and flow, and the 300-sample offset run are not built yet. The signoff pending list names each of them.
+The core layout, the extracted-core figures, the Verilog-A model, and the sequencer's own testbench, reset test and flow are not built yet. The signoff pending list names each of them.
