@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff crossings offset300 plots clean
+.PHONY: all deps seq test chain signoff crossings offset300 blocks plots clean
 
 all: seq
 
@@ -41,6 +41,14 @@ crossings: deps seq
 # Offset over 300 mismatch samples, outside CI
 offset300: deps seq
 	signoff sim signoff/divtap.toml offset --corner tt_1p20V_25C --samples 300 --out build/offset300
+
+# Block checking decks, outside CI
+# The kit's .spiceinit is copied into the run folder at run time, not kept in the project.
+blocks:
+	mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	@for deck in benches/blocks/*.sp; do echo "== $$deck"; \
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ *= |^length|rror') || exit 1; done
 
 # Datasheet curves
 plots: deps seq

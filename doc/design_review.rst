@@ -49,16 +49,17 @@ drawn yet.
      - With the nulling resistor at 1/gm the divider pole and the mirror pole
        leave 41 to 54 degrees at a 4 to 6 MHz crossover.
      - major
-     - Loop crossover near 2 MHz, nulling resistor about 3.5/gm6, output
-       source over three times the largest divider current.
+     - Loop crossover near 1.8 MHz, nulling resistor about 2.3/gm6, output
+       source of 42 uA, four times the largest divider current (10 uA).
      - stability at codes 0 and 63, every corner (``pm_deg``)
    * - R5
      - Code-bit and control inverters leak 42 to 150 nA at ff, 1.32 V, 100 C,
        so power-down current can reach 240 nA.
      - major
-     - A leakage budget by device group; short-channel devices where the
-       long-channel NMOS leaks more (14 nA/um at ff, 100 C, against 2 nA/um at
-       the minimum length).
+     - A leakage budget by device group; short-channel devices wherever a
+       device is off in power-down, because the long-channel lv NMOS leaks
+       more (about 14 nA/um at ff, 100 C, against 2 nA/um at the minimum
+       length, from a device sweep of the kit's models run while designing).
      - supply at ff prints ``pd_core_na``, ``pd_decode_na`` and ``pd_refs_na``
    * - R6
      - PB starts at VDD and only the bench's 5 uA pulls it down, so with a large

@@ -67,8 +67,8 @@ def transfer_deck(title, errors, node="out"):
         ".include $ROOT/benches/measure/transfer.sp", ".end", ""])
 
 
-def main():
-    cases = {
+def cases():
+    return {
         "chain_first_worst.sp": chain_deck("the first code has the largest error", [0.3, -0.1, 0.05, 0.1], 0.02),
         "chain_last_worst.sp": chain_deck("the power-down check has the largest error", [-0.1, 0.05, 0.1, -0.2], 0.3),
         "chain_no_ready.sp": chain_deck("READY never rises", [0.1, 0.1, 0.1, 0.1], 0.0, ready=False),
@@ -80,7 +80,10 @@ def main():
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
     }
-    for name, text in cases.items():
+
+
+def main():
+    for name, text in cases().items():
         (HERE / name).write_text(text)
         print(f"wrote {name}")
 

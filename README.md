@@ -56,6 +56,8 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
+Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300` (300 mismatch samples), `make blocks` (block checking decks) and `make plots` (the datasheet curves).
+
 `.ci/run` installs the packages it uses, builds the sequencer, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the repository
@@ -65,7 +67,9 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 | `netlist/` | one SPICE subcircuit a block: `divtap_string`, `divtap_tree` (typed out by `gen_tree.py`), `divtap_decode`, `divtap_core` with `divtap_bias`, `divtap_amp`, `divtap_divider` and `divtap_clamp`; the analog top `divtap` and the mixed top `divtap_macro` |
 | `rtl/` | `divtap_seq.sv`, the wake sequencer |
 | `benches/` | one ngspice deck a row of the specification, and the shared bench sources in `benches/include/` |
-| `benches/blocks/` | block-level checking decks for the string, tree and decode (plain ngspice, outside CI) |
+| `benches/blocks/` | block-level checking decks for the string, tree, decode, device Early voltage and the bench bias sink (plain ngspice, `make blocks`, outside CI) |
+| `benches/measure/` | the measurement code shared by the benches and their unit tests |
+| `benches/crossings/` | the corner crossings run outside CI (`make crossings`) |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `tests/` | unit tests of the measurement code; inputs written for them are in `tests/cases/` |
 | `doc/` | the datasheet, the design review table and notes on design failures |

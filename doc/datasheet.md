@@ -96,6 +96,10 @@ The shortest benches of each block were also run once at crossings of the ranges
 | ff, 1.32 V, 0 C, passives wcs | 0.108 | 75.8 | 0.40 | 45.0 | 0.079 | 246 |
 | ss, 1.08 V, 0 C, passives bcs | 0.174 | 68.2 | 0.44 | 47.0 | 0.066 | 207 |
 
+## Simulation conditions
+
+Every block is simulated as its schematic on the kit's sg13_lv, rppd and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The operating-point output shows them non-zero for the buffer's pair, cascode, second stage, output source and tail, for a tree gate, the foot switch and a decode PMOS.
+
 ## Not yet characterised
 
-The core layout, the extracted-core figures, the Verilog-A model, and the sequencer's own testbench, reset test and flow are not built yet. The signoff pending list names each of them.
+The core layout, the extracted-core figures, the Verilog-A model, and the sequencer's own testbench, reset test and flow are not built yet. The signoff pending list names each of them. Once drawn, the core gets a configuration of kind analog of its own, with the same corners and limits, where DRC and LVS are required and the psrr and stability benches run on the extracted core at every corner.
