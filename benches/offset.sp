@@ -12,9 +12,5 @@
 xdut vdd 0 vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap
 cload out 0 2p
 
-.control
-op
-let vos_mv = (v(out) / 2 - v(xdut.sel)) * 1000
-echo "vos_mv = $&vos_mv"
-.endc
+.include $ROOT/benches/measure/offset.sp
 .end

@@ -1,4 +1,4 @@
-"""Measurement code of the settling, ripple, stability, chain and wake benches."""
+"""Measurement code of the transient, ac and operating-point benches."""
 import cmath
 import math
 import re
@@ -187,3 +187,64 @@ def test_transfer_takes_the_worst_code(name, worst, code63, dnl, tmp_path):
 
 def test_transfer_missing_output_fails(tmp_path):
     assert_refused(*simulate("transfer_missing_out.sp", tmp_path), TRANSFER_FIGURES)
+
+
+# PSRR
+
+PSRR_FIGURES = ("psrr_100k_db", "psrr_1m_db", "psrr_20m_db", "tap_ripple_100k_db",
+                "psrr_100k_code63_db", "psrr_20m_code63_db", "tap_ripple_100k_code63_db")
+
+
+def test_psrr_known(tmp_path):
+    # 1/100 of VDD at code 32 and 1/1000 at code 63, both below a 1 MHz pole
+    code, printed = simulate("psrr_known.sp", tmp_path)
+    assert code == 0
+
+    def pole_db(frequency):
+        return 10 * math.log10(1 + (frequency / 1e6) ** 2)
+
+    assert figure(printed, "psrr_100k_db") == pytest.approx(40 + pole_db(1e5), abs=0.02)
+    assert figure(printed, "psrr_1m_db") == pytest.approx(40 + pole_db(1e6), abs=0.02)
+    assert figure(printed, "psrr_20m_db") == pytest.approx(40 + pole_db(2e7), abs=0.05)
+    assert figure(printed, "psrr_100k_code63_db") == pytest.approx(60 + pole_db(1e5), abs=0.02)
+    assert figure(printed, "psrr_20m_code63_db") == pytest.approx(60 + pole_db(2e7), abs=0.05)
+    assert figure(printed, "tap_ripple_100k_db") == pytest.approx(-60, abs=0.01)
+
+
+def test_psrr_missing_output_fails(tmp_path):
+    assert_refused(*simulate("psrr_missing_out.sp", tmp_path), PSRR_FIGURES)
+
+
+# Supply
+
+SUPPLY_FIGURES = ("active_ua", "active_core_ua", "pd_na", "pd_core_na", "pd_decode_na", "pd_refs_na")
+
+
+def test_supply_known(tmp_path):
+    code, printed = simulate("supply_known.sp", tmp_path)
+    assert code == 0
+    assert figure(printed, "active_ua") == pytest.approx(58, rel=0.001)
+    assert figure(printed, "active_core_ua") == pytest.approx(50, rel=0.001)
+    assert figure(printed, "pd_na") == pytest.approx(71.5, rel=0.001)
+    assert figure(printed, "pd_core_na") == pytest.approx(30, rel=0.001)
+    assert figure(printed, "pd_decode_na") == pytest.approx(40, rel=0.001)
+    assert figure(printed, "pd_refs_na") == pytest.approx(1.5, rel=0.001)
+    assert figure(printed, "out_pd_mv") == pytest.approx(2, rel=0.001)
+
+
+def test_supply_missing_source_fails(tmp_path):
+    assert_refused(*simulate("supply_missing_source.sp", tmp_path), SUPPLY_FIGURES)
+
+
+# Offset
+
+@pytest.mark.parametrize("name, offset_mv", [("offset_positive.sp", 1.0), ("offset_negative.sp", -1.5)])
+def test_offset_known(name, offset_mv, tmp_path):
+    # OUT is twice the tap plus twice the offset, so the sign and the factor of 2 both show
+    code, printed = simulate(name, tmp_path)
+    assert code == 0
+    assert figure(printed, "vos_mv") == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_offset_missing_output_fails(tmp_path):
+    assert_refused(*simulate("offset_missing_out.sp", tmp_path), ("vos_mv",))

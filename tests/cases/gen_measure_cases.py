@@ -67,6 +67,53 @@ def transfer_deck(title, errors, node="out"):
         ".include $ROOT/benches/measure/transfer.sp", ".end", ""])
 
 
+def psrr_deck(title, out=True):
+    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63, then a 1 MHz pole; the tap sees 1/1000."""
+    node = "out" if out else "other"
+    return "\n".join([
+        f"* psrr measurement: {title}", HEADER, "",
+        ".param code=32",
+        "vdd vdd 0 1.2", "",
+        "* Scale VDD by code into a 1 MHz pole, and give the tap a fixed share",
+        ".subckt dut vdd out",
+        "bscale scaled 0 v = v(vdd) * (0.01 - 0.009 * u(code - 47))",
+        "rpole scaled out 1k",
+        "cpole out 0 159.155p",
+        "bsel sel 0 v = v(vdd) * 0.001",
+        "rsel sel 0 1k",
+        ".ends dut",
+        f"xdut vdd {node} dut", "",
+        ".include $ROOT/benches/measure/psrr.sp", ".end", ""])
+
+
+def supply_deck(title, decode_source=True):
+    """Known currents: core 50 uA then 30 nA, decode 2 uA then 40 nA, each reference 3 uA then 1 and 0.5 nA."""
+    decode = "vdddec" if decode_source else "vdecode"
+    return "\n".join([
+        f"* supply measurement: {title}", HEADER, "",
+        "vddcore vddcore 0 1.2", f"{decode} vdddec 0 1.2", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
+        "* Draw known currents before and after 3 us",
+        "icore vddcore 0 pwl(0 50u 3u 50u 3.0001u 30n)",
+        "idec vdddec 0 pwl(0 2u 3u 2u 3.0001u 40n)",
+        "irefh vrefh 0 pwl(0 3u 3u 3u 3.0001u 1n)",
+        "irefl 0 vrefl pwl(0 3u 3u 3u 3.0001u 0.5n)",
+        "vout out 0 pwl(0 0.6 3u 0.6 3.0001u 2m)", "",
+        ".include $ROOT/benches/measure/supply.sp", ".end", ""])
+
+
+def offset_deck(title, offset_mv, out=True):
+    """OUT at twice the tap plus twice offset_mv."""
+    node = "out" if out else "other"
+    return "\n".join([
+        f"* offset measurement: {title}", HEADER, "",
+        ".subckt dut out",
+        "vsel sel 0 0.45",
+        f"bout out 0 v = 2 * v(sel) + 2 * {offset_mv}m",
+        ".ends dut",
+        f"xdut {node} dut", f"rload {node} 0 1k", "",
+        ".include $ROOT/benches/measure/offset.sp", ".end", ""])
+
+
 def cases():
     return {
         "chain_first_worst.sp": chain_deck("the first code has the largest error", [0.3, -0.1, 0.05, 0.1], 0.02),
@@ -76,6 +123,13 @@ def cases():
         "transfer_low_worst.sp": transfer_deck("the largest error is at code 5", {5: 0.25, 60: -0.1, 63: 0.05}),
         "transfer_high_worst.sp": transfer_deck("the largest error is at code 60", {5: 0.1, 60: -0.3, 63: -0.05}),
         "transfer_missing_out.sp": transfer_deck("no node named out", {5: 0.1}, node="other"),
+        "offset_positive.sp": offset_deck("1 mV above the tap at the input", 1.0),
+        "offset_negative.sp": offset_deck("1.5 mV below the tap at the input", -1.5),
+        "offset_missing_out.sp": offset_deck("no node named out", 1.0, out=False),
+        "psrr_known.sp": psrr_deck("40 dB at code 32 and 60 dB at code 63 below a 1 MHz pole"),
+        "psrr_missing_out.sp": psrr_deck("no node named out", out=False),
+        "supply_known.sp": supply_deck("known currents on every source"),
+        "supply_missing_source.sp": supply_deck("no source named vdddec", decode_source=False),
         "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on a 50 ns time constant"),
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
