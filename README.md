@@ -40,6 +40,8 @@ Every figure below comes from `signoff run signoff/divtap.toml` on 2026-12-25, o
 | Model against the transistors | within 0.25 LSB | | | not built |
 | Sequencer testbench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | | not built |
 
+The configuration adds rows of the project's own from the design review, met in the same run on the schematic: IBIAS pin current 4.999 to 5.011 uA (within 4.9 to 5.1 uA), PB settled within 10 mV in at most 249 ns (at most 300 ns), decode power-down current 46.1 nA at ff (at most 80 nA), and the offset, active and power-down rows repeated at every corner (worst offset 2.38 mV at ss).
+
 The glitch row is a stretch row. A plain binary tree dumps the charge of its inner nodes on the output when the path changes, and no attempt has been spent on it.
 
 ## Sign-off
