@@ -26,10 +26,10 @@ test: deps seq
 chain: deps seq
 	signoff sim signoff/divtap.toml chain --corner tt_1p20V_25C
 
-# Every configuration, whole
+# Every configuration, whole, then what is still open
 signoff: deps seq
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Shortest benches at the corner crossings, outside CI
 CROSSINGS := ff_1p08V_100C ss_1p32V_0C ss_1p08V_100C_rbcs ff_1p32V_0C_rwcs ss_1p08V_0C_rbcs

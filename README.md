@@ -60,7 +60,7 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 
 Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300` (300 mismatch samples), `make blocks` (block checking decks) and `make plots` (the datasheet curves).
 
-`.ci/run` installs the packages it uses, builds the sequencer, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the packages it uses, builds the sequencer, runs `make test` and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
 ## Layout of the repository
 
