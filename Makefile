@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff crossings offset300 blocks plots clean
+.PHONY: all deps seq layout test chain signoff crossings offset300 blocks plots clean
 
-all: seq
+all: seq layout
 
 # Python packages that the measurements and tests import
 deps:
@@ -18,6 +18,14 @@ build/seq/divtap_seq.vvp: rtl/divtap_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# Core layout from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/gds/divtap_core.gds
+
+build/gds/divtap_core.gds: scripts/layout/divtap_core.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -rd out=$@ -r $<
+
 # Unit tests of the measurement code
 test: deps seq
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +35,7 @@ chain: deps seq
 	signoff sim signoff/divtap.toml chain --corner tt_1p20V_25C
 
 # Every configuration, whole, then what is still open
-signoff: deps seq
+signoff: deps seq layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -221,20 +221,20 @@ def channel(row):
     return [(net, tracks[net], spans[net]) for net in nets], top_edge
 
 
-def trunks(channels, ports, right):
+def trunks(channels, ports, left):
     seen = {}
     for tracks in channels:
         for net, _, _ in tracks:
             seen[net] = seen.get(net, 0) + 1
     trunked = [net for net in seen if seen[net] > 1 or net in ports]
-    columns = {net: right + 2.0 + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+    columns = {net: left - 2.0 - index * TRUNK_PITCH for index, net in enumerate(trunked)}
     reach = {}
     for tracks in channels:
         for net, level, (low, high) in tracks:
-            end = columns.get(net, high)
-            box("Metal3", low - 0.15, level - TRACK / 2, end + 0.15, level + TRACK / 2)
+            start = columns.get(net, low)
+            box("Metal3", start - 0.15, level - TRACK / 2, high + 0.15, level + TRACK / 2)
             if net in columns:
-                via("Metal3", "Metal4", end, level)
+                via("Metal3", "Metal4", start, level)
                 bottom, upper = reach.get(net, (level, level))
                 reach[net] = (min(bottom, level), max(upper, level))
     label_y = max(upper for _, upper in reach.values()) + 2.0
@@ -321,7 +321,7 @@ def build():
             (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL"))]
     y = 0.0
     channels = []
-    right = 0.0
+    left = 0.0
     for fill, finish in plan:
         row = Row(y + BELOW)
         fill(row)
@@ -331,8 +331,8 @@ def build():
             finish(row)
         tracks, y = channel(row)
         channels.append(tracks)
-        right = max(right, row.bbox.right)
-    trunks(channels, PORTS, right)
+        left = min(left, row.bbox.left)
+    trunks(channels, PORTS, left)
 
 
 build()
