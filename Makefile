@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff crossings offset300 blocks plots clean
+.PHONY: all deps seq test chain signoff crossings offset300 blocks rules plots clean
 
 all: seq
 
@@ -49,6 +49,10 @@ blocks:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
 	@for deck in benches/blocks/*.sp; do echo "== $$deck"; \
 	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ *= |^length|rror') || exit 1; done
+
+# Latch-up and wide-metal rules on the drawn core
+rules:
+	$(PYTHON) scripts/rules.py build/gds/divtap_core.gds divtap_core
 
 # Datasheet curves
 plots: deps seq
