@@ -94,11 +94,17 @@ class Checker:
 
         # Keep the circle's corners on the circle, so that a point a hair inside the
         # distance can be flagged but never one beyond it.
-        circle = db.Polygon([
-            db.Point(round(radius * math.cos(2 * math.pi * i / CIRCLE_POINTS)),
-                     round(radius * math.sin(2 * math.pi * i / CIRCLE_POINTS)))
-            for i in range(CIRCLE_POINTS)])
-        return (ties.minkowski_sum(circle) + ties).merged()
+        circle = [db.Point(round(radius * math.cos(2 * math.pi * i / CIRCLE_POINTS)),
+                           round(radius * math.sin(2 * math.pi * i / CIRCLE_POINTS)))
+                  for i in range(CIRCLE_POINTS)]
+
+        # Sweep the circle along the ties' edges as a band around each edge and a circle
+        # on each corner, because the kit's Minkowski sum of a ring takes seconds.
+        edges = ties.edges()
+        reach = edges.extended(0, 0, radius, radius, False)
+        for edge in edges.each():
+            reach.insert(db.Polygon([point + db.Vector(edge.p1) for point in circle]))
+        return (reach + ties).merged()
 
     def worst_distance(self, nplus, ties):
         low, high = 0.0, LU_B_DISTANCE
@@ -142,14 +148,19 @@ class Checker:
         # Flag every N+ area with a part beyond the distance
         far = nplus - self.covered(ties, LU_B_DISTANCE)
         offenders = nplus.overlapping(far)
+        worst = self.worst_distance(nplus, ties)
+
+        # Search each offender against the ties within the worst distance of it only
+        reach = self.dbu_of(worst) + 1
         for area in offenders.each():
             part = far & db.Region(area)
-            distance = self.worst_distance(db.Region(area), ties)
+            near = ties.interacting(db.Region(area.bbox().enlarged(reach, reach)))
+            distance = self.worst_distance(db.Region(area), near)
             self.violation(f"LU.b: N+ area at {self.box_text(area.bbox())} reaches {distance:.3f} um "
                            f"from the nearest tie, the part beyond {LU_B_DISTANCE:g} um spans "
                            f"{self.box_text(part.bbox())}")
         figures["lu_b_violations"] = offenders.count()
-        figures["lu_b_worst_distance"] = round(self.worst_distance(nplus, ties), 3)
+        figures["lu_b_worst_distance"] = round(worst, 3)
         return figures
 
     # Wide-metal spacing
