@@ -83,6 +83,14 @@ def test_lu_b_strip_running_away(tmp_path):
     assert re.search(r"LU\.b: .*spans \(22\.0\d\d, 0\.500\) to \(32\.500, 1\.500\) um", stderr)
 
 
+def test_lu_b_counts_areas_not_pieces(tmp_path):
+    # One U-shaped N+ area with both arms running 30 um away is one violation
+    u_shape = [(ACTIV, (2.5, 0, 10.5, 1)), (ACTIV, (2.5, 0, 3.5, 30)), (ACTIV, (9.5, 0, 10.5, 30))]
+    figures, stderr = check(draw(tmp_path / "u.gds", TIE + u_shape + SPARE_METAL))
+    assert figures["lu_b_violations"] == 1
+    assert len(re.findall(r"^LU\.b: ", stderr, re.MULTILINE)) == 1
+
+
 @pytest.mark.parametrize("offset, violations", [(14.0, 0), (14.2, 1)])
 def test_lu_b_diagonal_is_euclidean(tmp_path, offset, violations):
     # A corner at (offset, offset) from the tie's corner is 19.80 or 20.08 um away
@@ -255,6 +263,16 @@ def test_metal_counts(tmp_path, order):
     assert figures["wide_metal4_violations"] == 2
     assert figures["wide_metal_violations"] == 4
     assert len(re.findall(r"^M[24]\.e: ", stderr, re.MULTILINE)) == 4
+
+
+def test_report_file(tmp_path):
+    path = draw(tmp_path / "report.gds", TIE + lines(METAL2, 0.4, 0.23, 2) + [(ACTIV, (22.5, 0, 23.5, 2))])
+    report = tmp_path / "violations.txt"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "top", "--report", str(report)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    written = report.read_text().splitlines()
+    assert [line.split(":")[0] for line in written] == ["LU.b", "M2.e"]
 
 
 # Inputs that cannot be checked

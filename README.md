@@ -57,6 +57,7 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 | `make chain` | runs the whole chain (wake, code steps, power-down, with the sequencer in Icarus) at the typical corner and prints its results |
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (`build/gds/divtap_core.gds`) and prints each violation with its place in um |
 
 Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300` (300 mismatch samples), `make blocks` (block checking decks) and `make plots` (the datasheet curves).
 
