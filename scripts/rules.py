@@ -99,7 +99,7 @@ class Checker:
                   for i in range(CIRCLE_POINTS)]
 
         # Sweep the circle along the ties' edges as a band around each edge and a circle
-        # on each corner, because the kit's Minkowski sum of a ring takes seconds.
+        # on each corner, because KLayout's Minkowski sum of a ring takes seconds.
         edges = ties.edges()
         reach = edges.extended(0, 0, radius, radius, False)
         for edge in edges.each():
@@ -182,9 +182,8 @@ class Checker:
 
         # Report each marker with the closest pair inside it
         for marker in markers.each():
-            inside = [pair for pair in pairs.each()
-                      if not (db.Region(marker) & db.Region(pair.polygon(0))).is_empty()]
-            closest = min(pair.distance() for pair in inside) if inside else 0
+            closest = min(pair.distance() for pair in pairs.each()
+                          if marker.inside(pair.bbox().center()))
             self.violation(f"{rule}: space {self.um(closest):.3f} um "
                            f"beside a line wider than {width:g} um, below {space:g} um, at "
                            f"{self.box_text(marker.bbox())}")
