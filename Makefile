@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq test chain signoff crossings offset300 blocks plots clean
+.PHONY: all deps seq test chain signoff crossings offset300 psrr-extra blocks plots clean
 
 all: seq
 
@@ -41,6 +41,13 @@ crossings: deps seq
 # Offset over 300 mismatch samples, outside CI
 offset300: deps seq
 	signoff sim signoff/divtap.toml offset --corner tt_1p20V_25C --samples 300 --out build/offset300
+
+# PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart, outside CI
+CORNERS := tt_1p20V_25C ss_1p08V_0C ff_1p32V_100C
+psrr-extra: deps seq
+	@for corner in $(CORNERS); do for bench in psrr_pin5p psrr_core psrr_decode; do \
+	  signoff sim benches/psrr_extra/divtap_psrr_extra.toml $$bench --corner $$corner \
+	    --out build/psrr_extra/$${bench}_$$corner | grep "^$$bench " || exit 1; done; done
 
 # Block checking decks, outside CI
 # The kit's .spiceinit is copied into the run folder at run time, not kept in the project.

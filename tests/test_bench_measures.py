@@ -192,27 +192,71 @@ def test_transfer_missing_output_fails(tmp_path):
 # PSRR
 
 PSRR_FIGURES = ("psrr_100k_db", "psrr_1m_db", "psrr_20m_db", "tap_ripple_100k_db",
-                "psrr_100k_code63_db", "psrr_20m_code63_db", "tap_ripple_100k_code63_db")
+                "psrr_100k_code63_db", "psrr_20m_code63_db", "tap_ripple_100k_code63_db",
+                "psrr_band_min_db", "psrr_band_min_mhz", "pb_residual_db")
+
+
+def figures(printed, name):
+    return [float(value) for value in printed[name]]
+
+
+def pole_db(frequency, corner):
+    return 10 * math.log10(1 + (frequency / corner) ** 2)
+
+
+def zero_db(frequency, corner):
+    return pole_db(corner, frequency)
 
 
 def test_psrr_known(tmp_path):
     # 1/100 of VDD at code 32 and 1/1000 at code 63, both below a 1 MHz pole
     code, printed = simulate("psrr_known.sp", tmp_path)
     assert code == 0
-
-    def pole_db(frequency):
-        return 10 * math.log10(1 + (frequency / 1e6) ** 2)
-
-    assert figure(printed, "psrr_100k_db") == pytest.approx(40 + pole_db(1e5), abs=0.02)
-    assert figure(printed, "psrr_1m_db") == pytest.approx(40 + pole_db(1e6), abs=0.02)
-    assert figure(printed, "psrr_20m_db") == pytest.approx(40 + pole_db(2e7), abs=0.05)
-    assert figure(printed, "psrr_100k_code63_db") == pytest.approx(60 + pole_db(1e5), abs=0.02)
-    assert figure(printed, "psrr_20m_code63_db") == pytest.approx(60 + pole_db(2e7), abs=0.05)
+    assert figure(printed, "psrr_100k_db") == pytest.approx(40 + pole_db(1e5, 1e6), abs=0.02)
+    assert figure(printed, "psrr_1m_db") == pytest.approx(40 + pole_db(1e6, 1e6), abs=0.02)
+    assert figure(printed, "psrr_20m_db") == pytest.approx(40 + pole_db(2e7, 1e6), abs=0.05)
+    assert figure(printed, "psrr_100k_code63_db") == pytest.approx(60 + pole_db(1e5, 1e6), abs=0.02)
+    assert figure(printed, "psrr_20m_code63_db") == pytest.approx(60 + pole_db(2e7, 1e6), abs=0.05)
     assert figure(printed, "tap_ripple_100k_db") == pytest.approx(-60, abs=0.01)
 
 
-def test_psrr_missing_output_fails(tmp_path):
-    assert_refused(*simulate("psrr_missing_out.sp", tmp_path), PSRR_FIGURES)
+def test_psrr_band_worst_at_low_end(tmp_path):
+    # OUT falls past a 1 MHz pole and PB's residual rises past a 10 MHz zero, so each worst sits
+    # at an opposite edge; the sweep's own worst points below 100 kHz and above 20 MHz must be ignored
+    code, printed = simulate("psrr_known.sp", tmp_path)
+    assert code == 0
+    bands = figures(printed, "psrr_band_min_db")
+    assert bands[0] == pytest.approx(40 + pole_db(1e5, 1e6), abs=0.005)
+    assert bands[1] == pytest.approx(60 + pole_db(1e5, 1e6), abs=0.005)
+    assert figures(printed, "psrr_band_min_mhz") == pytest.approx([0.1, 0.1])
+    residual = -60 - zero_db(2e7, 1e7)
+    assert figures(printed, "pb_residual_db") == pytest.approx([residual, residual], abs=0.01)
+
+
+def test_psrr_band_worst_at_high_end(tmp_path):
+    # The edges are swapped: OUT rises past a 10 MHz zero and PB's residual falls past a 1 MHz pole
+    code, printed = simulate("psrr_high_worst.sp", tmp_path)
+    assert code == 0
+    bands = figures(printed, "psrr_band_min_db")
+    assert bands[0] == pytest.approx(40 + zero_db(2e7, 1e7), abs=0.01)
+    assert bands[1] == pytest.approx(60 + zero_db(2e7, 1e7), abs=0.01)
+    assert figures(printed, "psrr_band_min_mhz") == pytest.approx([20, 20])
+    residual = -40 - pole_db(1e5, 1e6)
+    assert figures(printed, "pb_residual_db") == pytest.approx([residual, residual], abs=0.005)
+
+
+def test_psrr_band_dip(tmp_path):
+    # A series resonance at 3 MHz with Q 1 passes 1/10 of VDD at code 32 and 1/20 at code 63
+    code, printed = simulate("psrr_dip.sp", tmp_path)
+    assert code == 0
+    assert figures(printed, "psrr_band_min_db") == pytest.approx([20, 20 * math.log10(20)], abs=0.01)
+    assert figures(printed, "psrr_band_min_mhz") == pytest.approx([3, 3], rel=0.02)
+    assert figure(printed, "psrr_1m_db") == pytest.approx(20 + pole_db(3 - 1 / 3, 1), abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["psrr_missing_out.sp", "psrr_missing_pb.sp"])
+def test_psrr_missing_node_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), PSRR_FIGURES)
 
 
 # Supply

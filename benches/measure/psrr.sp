@@ -5,7 +5,7 @@ foreach k 32 63
   alterparam code = $k
   reset
   alter @vdd[acmag] = 1
-  ac dec 20 1e3 1e8
+  ac dec 50 1e3 1e8
 
   * Read PSRR and the tap ripple at the spot frequencies
   let psrr = -db(v(out))
@@ -24,6 +24,45 @@ foreach k 32 63
     quit 1
   end
 
+  * Read PB's residual against VDD at the band edges
+  let residual = db((v(pb) - v(vdd)) / v(vdd))
+  let residual_low = 1e9
+  let residual_high = 1e9
+  meas ac residual_low find residual at=1e5
+  meas ac residual_high find residual at=2e7
+  if residual_low > 1e8 | residual_high > 1e8
+    echo "Error: psrr: no response at PB at code $k"
+    quit 1
+  end
+
+  * Take the worst PSRR and residual from 100 kHz to 20 MHz
+  * The edges come from the interpolated finds, since 20 MHz is not a point of the sweep.
+  let band_min = psrr_100k
+  let band_mhz = 0.1
+  if psrr_20m < band_min
+    let band_min = psrr_20m
+    let band_mhz = 20
+  end
+  let residual_max = residual_low
+  if residual_high > residual_max
+    let residual_max = residual_high
+  end
+  let points = length(psrr)
+  let i = 0
+  while i < points
+    let f = real(frequency[i])
+    if f > 1e5 & f < 2e7
+      if psrr[i] < band_min
+        let band_min = psrr[i]
+        let band_mhz = f / 1e6
+      end
+      if residual[i] > residual_max
+        let residual_max = residual[i]
+      end
+    end
+    let i = i + 1
+  end
+
   * Keep the mid-code curve for the datasheet plot
   if $k = 32
     print psrr > psrr_code32.txt
@@ -36,5 +75,8 @@ foreach k 32 63
     echo "psrr_20m_code63_db = $&psrr_20m"
     echo "tap_ripple_100k_code63_db = $&tap_100k"
   end
+  echo "psrr_band_min_db = $&band_min"
+  echo "psrr_band_min_mhz = $&band_mhz"
+  echo "pb_residual_db = $&residual_max"
 end
 .endc

@@ -64,8 +64,9 @@ def offset_deck(title, offset_mv, out=True):
         f"xdut {node} dut", f"rload {node} 0 1k"])
 
 
-def psrr_deck(title, out=True):
-    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63, then a 1 MHz pole; the tap sees 1/1000."""
+def psrr_deck(title, out=True, pb=True):
+    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63, then a 1 MHz pole; the tap sees 1/1000.
+    PB misses VDD by 1/1000 above a 10 MHz zero, so its worst residual is at the band's top."""
     node = "out" if out else "other"
     return deck("psrr", title, [
         ".param code=32",
@@ -78,7 +79,60 @@ def psrr_deck(title, out=True):
         "bsel sel 0 v = v(vdd) * 0.001",
         "rsel sel 0 1k",
         ".ends dut",
-        f"xdut vdd {node} dut"])
+        f"xdut vdd {node} dut", "",
+        *pb_lines("high" if pb else None)])
+
+
+def pb_lines(rise):
+    """PB at VDD less 1/1000 (rise "high") or 1/100 (rise "low") of VDD, through a 10 MHz zero or a 1 MHz pole."""
+    if rise is None:
+        return ["* Leave PB out"]
+    if rise == "high":
+        filter_lines = ["cresidual scaled_pb residual 15.9155p", "rresidual residual 0 1k"]
+        share = 0.001
+    else:
+        filter_lines = ["rresidual scaled_pb residual 1k", "cresidual residual 0 159.155p"]
+        share = 0.01
+    return ["* Take PB off VDD by a filtered share",
+            f"bshare scaled_pb 0 v = v(vdd) * {share}",
+            *filter_lines,
+            "bpb pb 0 v = v(vdd) - v(residual)",
+            "rpb pb 0 1k"]
+
+
+def psrr_high_deck(title):
+    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63 above a 10 MHz zero; PB misses VDD by 1/100 below 1 MHz."""
+    return deck("psrr", title, [
+        ".param code=32",
+        "vdd vdd 0 1.2", "",
+        "* Scale VDD by code into a 10 MHz zero, and give the tap a fixed share",
+        ".subckt dut vdd out",
+        "bscale scaled 0 v = v(vdd) * (0.01 - 0.009 * u(code - 47))",
+        "czero scaled out 15.9155p",
+        "rzero out 0 1k",
+        "bsel sel 0 v = v(vdd) * 0.001",
+        "rsel sel 0 1k",
+        ".ends dut",
+        "xdut vdd out dut", "",
+        *pb_lines("low")])
+
+
+def psrr_dip_deck(title):
+    """VDD reaches OUT through 1/10 at code 32 and 1/20 at code 63 into a series resonance at 3 MHz with Q 1."""
+    return deck("psrr", title, [
+        ".param code=32",
+        "vdd vdd 0 1.2", "",
+        "* Scale VDD by code into a band-pass at 3 MHz, and give the tap a fixed share",
+        ".subckt dut vdd out",
+        "bscale scaled 0 v = v(vdd) * (0.1 - 0.05 * u(code - 47))",
+        "lres scaled tank 53.0516u",
+        "cres tank out 53.0516p",
+        "rres out 0 1k",
+        "bsel sel 0 v = v(vdd) * 0.001",
+        "rsel sel 0 1k",
+        ".ends dut",
+        "xdut vdd out dut", "",
+        *pb_lines("high")])
 
 
 def supply_deck(title, decode_source=True):
@@ -123,6 +177,9 @@ def cases():
         "offset_missing_out.sp": offset_deck("no node named out", 1.0, out=False),
         "psrr_known.sp": psrr_deck("40 dB at code 32 and 60 dB at code 63 below a 1 MHz pole"),
         "psrr_missing_out.sp": psrr_deck("no node named out", out=False),
+        "psrr_missing_pb.sp": psrr_deck("no node named pb", pb=False),
+        "psrr_high_worst.sp": psrr_high_deck("worst PSRR at 20 MHz, worst PB residual at 100 kHz"),
+        "psrr_dip.sp": psrr_dip_deck("20 dB at code 32 and 26 dB at code 63 at a 3 MHz resonance"),
         "supply_known.sp": supply_deck("known currents on every source"),
         "supply_missing_source.sp": supply_deck("no source named vdddec", decode_source=False),
         "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on a 50 ns time constant"),

@@ -1,0 +1,22 @@
+* divtap psrr with ripple on the decode's supply alone
+* The core runs from a quiet supply of the same level. PB is probed as in the other
+* benches, so its residual is taken against the decode's supply and means nothing here.
+
+.include $ROOT/benches/include/vdd.sp
+.include $ROOT/benches/include/references.sp
+.include $ROOT/benches/include/code.sp
+.include $ROOT/benches/include/control.sp
+.include $ROOT/benches/include/leaf_chain.sp
+.param code=32
+
+* Quiet supply of the core
+vquiet quiet 0 {vdd}
+
+xdut quiet vdd vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp fb fb out leaf_chain
+cload out 0 2p
+
+* Probe PB without loading it
+epb pb 0 xdut.xcore.pb 0 1
+
+.include $ROOT/benches/measure/psrr.sp
+.end
