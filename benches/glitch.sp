@@ -1,6 +1,7 @@
 * divtap glitch: code 31 to 32 and back, the major carry of the tree
 * Writes the output and the MSB drive for glitch_area.py, which reports the area
-* that the output spends outside the band between its old and new levels.
+* that the output spends outside the band between its old and new levels. Also reports
+* the droop of the decode's filtered supply VDDQ after the 31 to 32 change.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp
@@ -12,10 +13,8 @@
 xdut vdd 0 vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap
 cload out 0 2p
 
-.control
-save v(out) v(code5)
-tran 0.1n 5u 0 0.5n
-linearize v(out) v(code5)
-wrdata glitch.txt v(out) v(code5)
-.endc
+* Probe VDDQ without loading it
+evddq vddq 0 xdut.xdecode.vddq 0 1
+
+.include $ROOT/benches/measure/glitch.sp
 .end

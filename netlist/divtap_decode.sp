@@ -11,55 +11,69 @@
 * The BN inverter is smaller than the second B inverter, so its single
 * edge lands with the two-stage B edge.
 
+* Inverter supply VDDQ
+* 150 kohm of rppd and 10 pF of cmim put the pole near 110 kHz, and under 300 kHz at ff, so VDD
+* ripple stays off the pass-gate drive. The 0.45 pC switched at the 31 to 32 change at ff droops it by about 50 mV.
+XRQ1 VDD nq1 VSS rppd w=1u l=96u
+XRQ2 nq1 nq2 VSS rppd w=1u l=96u
+XRQ3 nq2 nq3 VSS rppd w=1u l=96u
+XRQ4 nq3 nq4 VSS rppd w=1u l=96u
+XRQ5 nq4 nq5 VSS rppd w=1u l=96u
+XRQ6 nq5 VDDQ VSS rppd w=1u l=96u
+XCQ1 VDDQ VSS cap_cmim w=40.8u l=40.8u
+XCQ2 VDDQ VSS cap_cmim w=40.8u l=40.8u
+XCQ3 VDDQ VSS cap_cmim w=40.8u l=40.8u
+XCQ4 VDDQ VSS cap_cmim w=40.8u l=40.8u
+
 * Bit 0, 32 level-1 gates on each line
 XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XB0P1 BSTAGE0 CODE0 VDD VDD sg13_lv_pmos w=0.75u l=0.25u
+XB0P1 BSTAGE0 CODE0 VDDQ VDDQ sg13_lv_pmos w=0.75u l=0.25u
 XB0N2 B0 BSTAGE0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XB0P2 B0 BSTAGE0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XB0P2 B0 BSTAGE0 VDDQ VDDQ sg13_lv_pmos w=0.8u l=0.13u
 XBN0N BN0 CODE0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XBN0P BN0 CODE0 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XBN0P BN0 CODE0 VDDQ VDDQ sg13_lv_pmos w=0.75u l=0.13u
 
 * Bit 1, 16 level-2 gates on each line
 XB1N1 BSTAGE1 CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB1P1 BSTAGE1 CODE1 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB1P1 BSTAGE1 CODE1 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB1N2 B1 BSTAGE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB1P2 B1 BSTAGE1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB1P2 B1 BSTAGE1 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
 XBN1N BN1 CODE1 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
-XBN1P BN1 CODE1 VDD VDD sg13_lv_pmos w=0.53u l=0.13u
+XBN1P BN1 CODE1 VDDQ VDDQ sg13_lv_pmos w=0.53u l=0.13u
 
 * Bit 2, 8 level-3 gates on each line
 XB2N1 BSTAGE2 CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB2P1 BSTAGE2 CODE2 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB2P1 BSTAGE2 CODE2 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB2N2 B2 BSTAGE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB2P2 B2 BSTAGE2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB2P2 B2 BSTAGE2 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
 XBN2N BN2 CODE2 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
-XBN2P BN2 CODE2 VDD VDD sg13_lv_pmos w=0.53u l=0.13u
+XBN2P BN2 CODE2 VDDQ VDDQ sg13_lv_pmos w=0.53u l=0.13u
 
 * Bit 3, 4 level-4 gates on each line
 XB3N1 BSTAGE3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB3P1 BSTAGE3 CODE3 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB3P1 BSTAGE3 CODE3 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB3N2 B3 BSTAGE3 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB3P2 B3 BSTAGE3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB3P2 B3 BSTAGE3 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
 XBN3N BN3 CODE3 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
-XBN3P BN3 CODE3 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+XBN3P BN3 CODE3 VDDQ VDDQ sg13_lv_pmos w=0.42u l=0.13u
 
 * Bit 4, 2 level-5 gates on each line
 XB4N1 BSTAGE4 CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB4P1 BSTAGE4 CODE4 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB4P1 BSTAGE4 CODE4 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB4N2 B4 BSTAGE4 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB4P2 B4 BSTAGE4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB4P2 B4 BSTAGE4 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
 XBN4N BN4 CODE4 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
-XBN4P BN4 CODE4 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+XBN4P BN4 CODE4 VDDQ VDDQ sg13_lv_pmos w=0.42u l=0.13u
 
 * Bit 5, 1 level-6 gate on each line
 * The BN inverter is at minimum width here, so the second B inverter
 * stays at the bit 3 size to bring the B edge forward to it.
 XB5N1 BSTAGE5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB5P1 BSTAGE5 CODE5 VDD VDD sg13_lv_pmos w=0.4u l=0.25u
+XB5P1 BSTAGE5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB5N2 B5 BSTAGE5 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB5P2 B5 BSTAGE5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XB5P2 B5 BSTAGE5 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.13u
 XBN5N BN5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XBN5P BN5 CODE5 VDD VDD sg13_lv_pmos w=0.18u l=0.13u
+XBN5P BN5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.18u l=0.13u
 
 * Output lines
 * Bits 0 to 4 reach gates along the whole tree, about 250 um of Metal2 at

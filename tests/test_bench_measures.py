@@ -292,3 +292,16 @@ def test_offset_known(name, offset_mv, tmp_path):
 
 def test_offset_missing_output_fails(tmp_path):
     assert_refused(*simulate("offset_missing_out.sp", tmp_path), ("vos_mv",))
+
+
+# Decode supply droop
+
+def test_vddq_droop_known(tmp_path):
+    # The 30 mV dip after the change counts and the later 50 mV dip does not
+    code, printed = simulate("glitch_droop_known.sp", tmp_path)
+    assert code == 0
+    assert figure(printed, "vddq_droop_mv") == pytest.approx(30, abs=0.01)
+
+
+def test_vddq_missing_fails(tmp_path):
+    assert_refused(*simulate("glitch_missing_vddq.sp", tmp_path), ("vddq_droop_mv",))

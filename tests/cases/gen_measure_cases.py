@@ -163,6 +163,19 @@ def wake_deck(title, pb_moves=True, ready=True):
         "rpb pbdrive pb 50k", "cpb pb 0 1p"])
 
 
+def glitch_deck(title, vddq=True):
+    """VDDQ at 1.2 V dips 30 mV 50 ns after a code change at 1 us and recovers by 1.5 us; a 50 mV dip
+    at 2.5 us lies outside the microsecond after the change."""
+    node = "vddq" if vddq else "other"
+    return deck("glitch", title, [
+        ".param time_b=1u",
+        "vout out 0 pwl(0 0.59 1u 0.59 1.1u 0.6)",
+        "vcode5 code5 0 pwl(0 0 1u 0 1.0001u 1.2 3u 1.2 3.0001u 0)", "",
+        "* Dip VDDQ after the change, and further outside the window",
+        f"vvddq {node} 0 pwl(0 1.2 1u 1.2 1.05u 1.17 1.5u 1.2 2.5u 1.2 2.55u 1.15 2.7u 1.2)",
+        f"rvddq {node} 0 1k"])
+
+
 def cases():
     return {
         "chain_first_worst.sp": chain_deck("the first code has the largest error", [0.3, -0.1, 0.05, 0.1], 0.02),
@@ -182,6 +195,8 @@ def cases():
         "psrr_dip.sp": psrr_dip_deck("20 dB at code 32 and 26 dB at code 63 at a 3 MHz resonance"),
         "supply_known.sp": supply_deck("known currents on every source"),
         "supply_missing_source.sp": supply_deck("no source named vdddec", decode_source=False),
+        "glitch_droop_known.sp": glitch_deck("VDDQ dips 30 mV after the change"),
+        "glitch_missing_vddq.sp": glitch_deck("no node named vddq", vddq=False),
         "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on a 50 ns time constant"),
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
