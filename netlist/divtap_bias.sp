@@ -30,7 +30,7 @@ xbyp PB BYPASS_B PA PA sg13_lv_pmos w=12u l=0.5u
 * Bypass hold after the clamp release
 * OUT's rise at the release pushes about 40 fC into PB through the output source, which the
 * filter would take microseconds to drain. The bypass therefore stays closed until a tenth of a
-* bias unit has charged 0.6 pF to the inverter threshold, about 0.7 us, so that PA absorbs it.
+* bias unit has charged 0.6 pF to the inverter threshold, about 0.55 us at ss, so that PA absorbs it.
 xhsrc HOLD PB VDD VDD sg13_lv_pmos w=1u l=2u
 xhcap HOLD VSS cap_cmim w=20u l=20u
 xhrst HOLD CLAMP_I VSS VSS sg13_lv_nmos w=0.5u l=0.13u
