@@ -46,7 +46,4 @@ xpua PA EN_I VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * l 2u on PB: its leakage at ff, 100 C flows through the filter resistor and lifts PB above PA
 xpub PB EN_I VDD VDD sg13_lv_pmos w=0.5u l=2u
 
-* Wire load
-xcw1 PB VSS cparasitic c=20f
-xcw2 PA VSS cparasitic c=10f
 .ends divtap_bias

@@ -23,6 +23,4 @@ xamp SEL FBI OUT PB ENB VDD VSS divtap_amp
 xdiv OUT FBO VSS divtap_divider
 xclamp OUT CLAMP_I VSS divtap_clamp
 
-* Wire load
-xcw1 OUT VSS cparasitic c=50f
 .ends divtap_core

@@ -16,6 +16,4 @@ xrl4 nl3 VSS VSS rppd w=1u l=43u
 xrd1 OUT OUT VSS rppd w=1u l=43u
 xrd2 VSS VSS VSS rppd w=1u l=43u
 
-* Wire load
-xcw1 FB VSS cparasitic c=10f
 .ends divtap_divider

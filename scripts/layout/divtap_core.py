@@ -118,8 +118,8 @@ def dummy(row, kind, w, l, net):
 
 # Poly resistors
 # The top contact rises in place; the bottom contact is led right on Metal1 and rises beside the body.
-def rppd(row, w, l, upper, lower):
-    cell = pcell("rppd", w=um(w), l=um(l), b=0)
+def resistor(row, kind, w, l, upper, lower):
+    cell = pcell(kind, w=um(w), l=um(l), b=0)
     x0 = row.x + DEVICE_GAP
     y0 = row.y + 0.6
     place(cell, x0, y0)
@@ -141,7 +141,8 @@ def cmim(row, size, upper, lower):
     y0 = row.y + 0.6
     place(cell, x0, y0)
     row.add_point(x0 + 0.5, y0 + size + 0.3, lower, None, "Metal5")
-    row.add_point(x0 + size - 1.0, y0 + size - 1.0, upper, None, "TopMetal1")
+    plate = merged(cell, "TopMetal1")[0]
+    row.add_point(x0 + plate.right - 1.0, y0 + plate.top - 1.0, upper, None, "TopMetal1")
     row.x = x0 + size + 0.6
     row.extend(pya.DBox(x0 - 0.6, y0 - 0.6, x0 + size + 0.6, y0 + size + 0.6))
 
@@ -253,21 +254,24 @@ BELOW = 3.0          # room under a row's base for gate bars and its tie ring
 
 def capacitors(row):
     cmim(row, 36.5, "NZ", "OUT")
-    cmim(row, 25.8, "PB", "VDD")
+    cmim(row, 40.8, "PB", "VDD")
+    cmim(row, 20.0, "HOLD", "VSS")
 
 
+# Divider, upper and lower units alternating, dummies at both ends
 def resistors(row):
     units = [("OUT", "NU1"), ("FBO", "NL1"), ("NU1", "NU2"), ("NL1", "NL2"),
              ("NU2", "NU3"), ("NL2", "NL3"), ("NU3", "FBO"), ("NL3", "VSS")]
-    rppd(row, 1.0, 43.0, "OUT", "OUT")
+    resistor(row, "rppd", 1.0, 43.0, "OUT", "OUT")
     for upper, lower in units:
-        rppd(row, 1.0, 43.0, upper, lower)
-    rppd(row, 1.0, 43.0, "VSS", "VSS")
-    rppd(row, 1.0, 19.0, "X", "NZ")
-    rppd(row, 1.0, 77.0, "PB", "NSW")
-    rppd(row, 1.0, 77.0, "NSW", "NSW2")
+        resistor(row, "rppd", 1.0, 43.0, upper, lower)
+    resistor(row, "rppd", 1.0, 43.0, "VSS", "VSS")
+    resistor(row, "rppd", 1.0, 19.0, "X", "NZ")
+    for upper, lower in [("PA", "NF1"), ("NF1", "NF2"), ("NF2", "NF3"), ("NF3", "PB")]:
+        resistor(row, "rhigh", 0.5, 100.0, upper, lower)
 
 
+# Mirror and cascodes interdigitated, ABBA with dummies
 def nmos_devices(row):
     mirror = [("S3", "D1"), ("S4", "D1"), ("S4", "D1"), ("S3", "D1")]
     dummy(row, "nmos", 4.0, 8.0, "VSS")
@@ -283,25 +287,38 @@ def nmos_devices(row):
     mos(row, "nmos", 16.0, 1.0, 2, "OUT", "X", "VSS")
     mos(row, "nmos", 0.5, 0.13, 1, "X", "ENB", "VSS")
     mos(row, "nmos", 2.0, 0.13, 1, "OUT", "CLAMP_I", "VSS")
-    mos(row, "nmos", 2.0, 0.13, 1, "NSW2", "PU", "IBIAS")
+    mos(row, "nmos", 2.0, 0.13, 1, "PA", "PU", "IBIAS")
+    mos(row, "nmos", 0.5, 0.13, 1, "HOLD", "CLAMP_I", "VSS")
+    mos(row, "nmos", 0.3, 1.0, 1, "HOLD_B", "HOLD", "VSS")
+    mos(row, "nmos", 0.3, 0.13, 1, "BYPASS_B", "HOLD_B", "VSS")
     mos(row, "nmos", 0.3, 0.13, 1, "ENB", "BIAS_EN", "VSS")
     mos(row, "nmos", 0.5, 0.13, 1, "PU", "ENB", "VSS")
     mos(row, "nmos", 0.3, 0.13, 1, "CLB", "CLAMP", "VSS")
     mos(row, "nmos", 0.3, 0.13, 1, "CLAMP_I", "CLB", "VSS")
 
 
+# Current sources in one row, one orientation
 def pmos_devices(row):
     dummy(row, "pmos", 5.0, 2.0, "VDD")
-    mos(row, "pmos", 10.0, 2.0, 2, "PB", "PB", "VDD")
+    mos(row, "pmos", 10.0, 2.0, 2, "PA", "PA", "VDD")
     mos(row, "pmos", 10.0, 2.0, 2, "TAIL", "PB", "VDD")
     mos(row, "pmos", 5.0, 2.0, 1, "VCN", "PB", "VDD")
     mos(row, "pmos", 80.0, 2.0, 16, "OUT", "PB", "VDD")
+    mos(row, "pmos", 1.0, 2.0, 1, "HOLD", "PB", "VDD")
     dummy(row, "pmos", 5.0, 2.0, "VDD")
-    mos(row, "pmos", 0.5, 0.5, 1, "PB", "PU", "VDD")
+    mos(row, "pmos", 0.5, 0.5, 1, "PA", "PU", "VDD")
+    mos(row, "pmos", 0.5, 2.0, 1, "PB", "PU", "VDD")
+    mos(row, "pmos", 0.5, 1.0, 1, "HOLD_B", "HOLD", "VDD")
+    mos(row, "pmos", 0.5, 0.13, 1, "BYPASS_B", "HOLD_B", "VDD")
     mos(row, "pmos", 0.5, 0.13, 1, "ENB", "BIAS_EN", "VDD")
     mos(row, "pmos", 1.0, 0.13, 1, "PU", "ENB", "VDD")
     mos(row, "pmos", 0.5, 0.13, 1, "CLB", "CLAMP", "VDD")
     mos(row, "pmos", 0.5, 0.13, 1, "CLAMP_I", "CLB", "VDD")
+
+
+# Filter bypass, in a well of its own on PA
+def bypass(row):
+    mos(row, "pmos", 12.0, 0.5, 1, "PB", "BYPASS_B", "PA")
 
 
 # Input pair, ABBA over BAAB
@@ -317,6 +334,7 @@ def pair(row, order):
 def build():
     plan = [(capacitors, None), (resistors, None), (nmos_devices, tie_ring),
             (pmos_devices, lambda row: well(row, "VDD")),
+            (bypass, lambda row: well(row, "PA")),
             (lambda row: pair(row, "ABBA"), lambda row: well(row, "TAIL")),
             (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL"))]
     y = 0.0
