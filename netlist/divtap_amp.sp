@@ -38,8 +38,4 @@ xrz X NZ VSS rppd w=1u l=19u
 * Power-down pull-down of the first stage
 xpdx X ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* Wire load
-xcw1 X VSS cparasitic c=10f
-xcw2 D1 VSS cparasitic c=10f
-xcw3 TAIL VSS cparasitic c=10f
 .ends divtap_amp

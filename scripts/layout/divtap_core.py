@@ -252,14 +252,14 @@ PORTS = ["SEL", "FBI", "FBO", "OUT", "IBIAS", "BIAS_EN", "CLAMP", "PU", "VDD", "
 BELOW = 3.0          # room under a row's base for gate bars and its tie ring
 
 
+# Miller capacitor and the bypass hold capacitor
 def capacitors(row):
     cmim(row, 36.5, "NZ", "OUT")
-    cmim(row, 40.8, "PB", "VDD")
     cmim(row, 20.0, "HOLD", "VSS")
 
 
-# Divider, upper and lower units alternating, dummies at both ends
-def resistors(row):
+# Divider, upper and lower units alternating, dummies at both ends, then the nulling resistor
+def divider(row):
     units = [("OUT", "NU1"), ("FBO", "NL1"), ("NU1", "NU2"), ("NL1", "NL2"),
              ("NU2", "NU3"), ("NL2", "NL3"), ("NU3", "FBO"), ("NL3", "VSS")]
     resistor(row, "rppd", 1.0, 43.0, "OUT", "OUT")
@@ -267,8 +267,13 @@ def resistors(row):
         resistor(row, "rppd", 1.0, 43.0, upper, lower)
     resistor(row, "rppd", 1.0, 43.0, "VSS", "VSS")
     resistor(row, "rppd", 1.0, 19.0, "X", "NZ")
+
+
+# PB filter and its capacitor, next to the current sources
+def filter(row):
     for upper, lower in [("PA", "NF1"), ("NF1", "NF2"), ("NF2", "NF3"), ("NF3", "PB")]:
         resistor(row, "rhigh", 0.5, 100.0, upper, lower)
+    cmim(row, 40.8, "PB", "VDD")
 
 
 # Mirror and cascodes interdigitated, ABBA with dummies
@@ -332,11 +337,13 @@ def pair(row, order):
 
 
 def build():
-    plan = [(capacitors, None), (resistors, None), (nmos_devices, tie_ring),
+    plan = [(capacitors, None), (divider, None),
+            (lambda row: pair(row, "ABBA"), lambda row: well(row, "TAIL")),
+            (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL")),
+            (nmos_devices, tie_ring),
             (pmos_devices, lambda row: well(row, "VDD")),
             (bypass, lambda row: well(row, "PA")),
-            (lambda row: pair(row, "ABBA"), lambda row: well(row, "TAIL")),
-            (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL"))]
+            (filter, None)]
     y = 0.0
     channels = []
     left = 0.0
