@@ -14,7 +14,7 @@ LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
 LSB = (0.45 - 0.15) / 32
 SETTLE_FIGURES = ("settle_us", "slope_v_per_us")
 RIPPLE_FIGURES = ("psrr_tran_1m_db", "psrr_ac_1m_db", "psrr_delta_db")
-LOOP_FIGURES = ("pm_deg", "fc_code0_mhz", "gain_ol_code0_db", "fc_code63_mhz", "gain_ol_code63_db")
+LOOP_FIGURES = ("pm_deg", "gain_ol_db", "fc_code0_mhz", "gain_ol_code0_db", "fc_code63_mhz", "gain_ol_code63_db")
 
 
 def simulate(name, tmp_path):
@@ -89,13 +89,16 @@ def test_ripple_bad_input_fails(name, tmp_path):
 
 # Loop gain
 
-def two_pole(dc_gain):
-    """Crossover, phase margin and open-loop gain of the case decks' loop."""
-    first = 1 / (2 * math.pi * 1e3 * 15.9155e-9)
-    second = 1 / (2 * math.pi * 1e3 * 10.6103e-12)
+def loaded_loop(dc_gain, loaded=True):
+    """Crossover, phase margin and open-loop gain of the case decks' loop.
 
+    Loaded, the FBI side's 9 kohm and 10.6 pF hang on the 1 kohm source with the loop closed.
+    Unloaded is what a choke between FBO and FBI would report: FBI driven alone, FBO without the load.
+    """
     def loop(frequency):
-        return dc_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+        s = 2j * math.pi * frequency
+        shunt = s * 10.6103e-12 + ((1 / 9e3 + s * 10.6103e-12) if loaded else 0)
+        return dc_gain / (1 + s * 1e3 * 15.9155e-9) / (1 + 1e3 * shunt)
 
     # Bisect for the 0 dB crossing on a log scale
     low, high = 1e3, 1e9
@@ -106,16 +109,26 @@ def two_pole(dc_gain):
     return low, margin, 20 * math.log10(abs(loop(100))) + 6.0206
 
 
-def test_loop_known(tmp_path):
-    code, printed = simulate("loop_two_pole.sp", tmp_path)
+def test_loop_case_needs_the_closed_loop():
+    # The load on FBI moves the answer well beyond the tolerance below
+    for dc_gain in (1000, 2000):
+        assert loaded_loop(dc_gain, loaded=False)[1] - loaded_loop(dc_gain)[1] > 5
+
+
+@pytest.mark.parametrize("name, gains", [("loop_worst_high.sp", (1000, 2000)),
+                                         ("loop_worst_low.sp", (2000, 1000))])
+def test_loop_known(name, gains, tmp_path):
+    code, printed = simulate(name, tmp_path)
     assert code == 0
     margins = [float(value) for value in printed["pm_deg"]]
-    assert len(margins) == 2
+    gains_ol = [float(value) for value in printed["gain_ol_db"]]
+    assert len(margins) == len(gains_ol) == 2
 
-    # Check each code against its own DC gain
-    for k, dc_gain, margin in ((0, 1000, margins[0]), (63, 2000, margins[1])):
-        crossover, expected_margin, gain_ol = two_pole(dc_gain)
-        assert margin == pytest.approx(expected_margin, abs=0.3)
+    # Check each code against its own DC gain, in the order printed
+    for index, (k, dc_gain) in enumerate(zip((0, 63), gains)):
+        crossover, expected_margin, gain_ol = loaded_loop(dc_gain)
+        assert margins[index] == pytest.approx(expected_margin, abs=0.3)
+        assert gains_ol[index] == pytest.approx(gain_ol, abs=0.02)
         assert figure(printed, f"fc_code{k}_mhz") == pytest.approx(crossover / 1e6, rel=0.005)
         assert figure(printed, f"gain_ol_code{k}_db") == pytest.approx(gain_ol, abs=0.02)
 

@@ -81,6 +81,25 @@ def psrr_deck(title, out=True):
         f"xdut vdd {node} dut"])
 
 
+def loop_deck(title, gain_code0, gain_code63, inverted=False, feedback="fbo"):
+    """Two poles, a 1 kohm source on the FBO side and 9 kohm with 10.6 pF on the FBI side of the break."""
+    first = "0 first" if inverted else "first 0"
+    return deck("loop_gain", title, [
+        ".param code=0",
+        f".param dc_gain={{{gain_code0} + ({gain_code63} - {gain_code0}) * code / 63}}", "",
+        "* Set the first pole" if inverted else "* Invert and set the first pole",
+        f"gfirst {first} fbi 0 {{dc_gain * 1e-3}}",
+        "rfirst first 0 1k",
+        "cfirst first 0 15.9155n", "",
+        "* Buffer and set the second pole through the source resistance",
+        "ebuffer buffered 0 first 0 1",
+        f"rsecond buffered {feedback} 1k",
+        f"csecond {feedback} 0 10.6103p", "",
+        "* Load the input side of the break",
+        "rload fbi 0 9k",
+        "cload fbi 0 10.6103p"])
+
+
 def supply_deck(title, decode_source=True):
     """Known currents: core 50 uA then 30 nA, decode 2 uA then 40 nA, each reference 3 uA then 1 and 0.5 nA."""
     decode = "vdddec" if decode_source else "vdecode"
@@ -121,6 +140,12 @@ def cases():
         "offset_positive.sp": offset_deck("1 mV above the tap at the input", 1.0),
         "offset_negative.sp": offset_deck("1.5 mV below the tap at the input", -1.5),
         "offset_missing_out.sp": offset_deck("no node named out", 1.0, out=False),
+        "loop_worst_high.sp": loop_deck("the loaded loop, DC gain 1000 at code 0 and 2000 at code 63", 1000, 2000),
+        "loop_worst_low.sp": loop_deck("the loaded loop, DC gain 2000 at code 0 and 1000 at code 63", 2000, 1000),
+        "loop_inverted.sp": loop_deck("the loaded loop with its sign inverted", 1000, 2000, inverted=True),
+        "loop_no_crossover.sp": loop_deck("the loaded loop with a DC gain of 0.5", 0.5, 0.5),
+        "loop_missing_fbo.sp": loop_deck("the loaded loop ends on node feedback, not fbo", 1000, 2000,
+                                         feedback="feedback"),
         "psrr_known.sp": psrr_deck("40 dB at code 32 and 60 dB at code 63 below a 1 MHz pole"),
         "psrr_missing_out.sp": psrr_deck("no node named out", out=False),
         "supply_known.sp": supply_deck("known currents on every source"),
