@@ -38,9 +38,11 @@ crossings: deps seq
 	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$${bench}_$$corner | grep '^row' || exit 1; done; done
 
-# Offset over 300 mismatch samples, outside CI
+# Offset over 300 mismatch samples at one corner, outside CI
+CORNER ?= tt_1p20V_25C
+JOBS ?= 2
 offset300: deps seq
-	signoff sim signoff/divtap.toml offset --corner tt_1p20V_25C --samples 300 --out build/offset300
+	signoff sim signoff/divtap.toml offset --corner $(CORNER) --samples 300 -j $(JOBS) --out build/offset300/$(CORNER)
 
 # Block checking decks, outside CI
 # The kit's .spiceinit is copied into the run folder at run time, not kept in the project.
