@@ -1,6 +1,6 @@
 * divtap chain from its leaf cells
 * The core's feedback stays open between FBI and FBO, and the decode has its own supply pin,
-* so that a bench can open the loop or see the decode's current apart.
+* so that a bench can probe the loop or see the decode's current apart.
 
 .subckt leaf_chain VDDCORE VDDDEC VREFH VREFL IBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + BIAS_EN CLAMP FBI FBO OUT
