@@ -254,7 +254,7 @@ BELOW = 3.0          # room under a row's base for gate bars and its tie ring
 
 # Miller capacitor and the bypass hold capacitor
 def capacitors(row):
-    cmim(row, 36.5, "NZ", "OUT")
+    cmim(row, 40.0, "NZ", "OUT")
     cmim(row, 20.0, "HOLD", "VSS")
 
 
@@ -262,10 +262,10 @@ def capacitors(row):
 def divider(row):
     units = [("OUT", "NU1"), ("FBO", "NL1"), ("NU1", "NU2"), ("NL1", "NL2"),
              ("NU2", "NU3"), ("NL2", "NL3"), ("NU3", "FBO"), ("NL3", "VSS")]
-    resistor(row, "rppd", 1.0, 43.0, "OUT", "OUT")
+    resistor(row, "rppd", 2.0, 95.0, "OUT", "OUT")
     for upper, lower in units:
-        resistor(row, "rppd", 1.0, 43.0, upper, lower)
-    resistor(row, "rppd", 1.0, 43.0, "VSS", "VSS")
+        resistor(row, "rppd", 2.0, 95.0, upper, lower)
+    resistor(row, "rppd", 2.0, 95.0, "VSS", "VSS")
     resistor(row, "rppd", 1.0, 19.0, "X", "NZ")
 
 
@@ -279,17 +279,17 @@ def filter(row):
 # Mirror and cascodes interdigitated, ABBA with dummies
 def nmos_devices(row):
     mirror = [("S3", "D1"), ("S4", "D1"), ("S4", "D1"), ("S3", "D1")]
-    dummy(row, "nmos", 4.0, 8.0, "VSS")
+    dummy(row, "nmos", 4.5, 9.0, "VSS")
     for drain, gate in mirror:
-        mos(row, "nmos", 4.0, 8.0, 1, drain, gate, "VSS")
-    dummy(row, "nmos", 4.0, 8.0, "VSS")
-    cascodes = [("D1", "S3"), ("X", "S4"), ("X", "S4"), ("D1", "S3")]
-    dummy(row, "nmos", 4.0, 1.0, "VSS")
+        mos(row, "nmos", 4.5, 9.0, 1, drain, gate, "VSS")
+    dummy(row, "nmos", 4.5, 9.0, "VSS")
+    cascodes = [("D1", "S3"), ("X", "S4"), ("X", "S4"), ("D1", "S3")] * 2
+    dummy(row, "nmos", 8.0, 2.0, "VSS")
     for drain, source in cascodes:
-        mos(row, "nmos", 4.0, 1.0, 1, drain, "VCN", source)
-    dummy(row, "nmos", 4.0, 1.0, "VSS")
+        mos(row, "nmos", 8.0, 2.0, 1, drain, "VCN", source)
+    dummy(row, "nmos", 8.0, 2.0, "VSS")
     mos(row, "nmos", 1.0, 1.0, 1, "VCN", "VCN", "VSS")
-    mos(row, "nmos", 16.0, 1.0, 2, "OUT", "X", "VSS")
+    mos(row, "nmos", 80.0, 4.0, 4, "OUT", "X", "VSS")
     mos(row, "nmos", 0.5, 0.13, 1, "X", "ENB", "VSS")
     mos(row, "nmos", 2.0, 0.13, 1, "OUT", "CLAMP_I", "VSS")
     mos(row, "nmos", 2.0, 0.13, 1, "PA", "PU", "IBIAS")
@@ -308,7 +308,7 @@ def pmos_devices(row):
     mos(row, "pmos", 10.0, 2.0, 2, "PA", "PA", "VDD")
     mos(row, "pmos", 10.0, 2.0, 2, "TAIL", "PB", "VDD")
     mos(row, "pmos", 5.0, 2.0, 1, "VCN", "PB", "VDD")
-    mos(row, "pmos", 80.0, 2.0, 16, "OUT", "PB", "VDD")
+    mos(row, "pmos", 160.0, 2.0, 32, "OUT", "PB", "VDD")
     mos(row, "pmos", 1.0, 2.0, 1, "HOLD", "PB", "VDD")
     dummy(row, "pmos", 5.0, 2.0, "VDD")
     mos(row, "pmos", 0.5, 0.5, 1, "PA", "PU", "VDD")
@@ -329,11 +329,11 @@ def bypass(row):
 # Input pair, ABBA over BAAB
 def pair(row, order):
     side = {"A": ("D1", "FBI"), "B": ("X", "SEL")}
-    dummy(row, "pmos", 8.0, 2.0, "TAIL")
+    dummy(row, "pmos", 8.0, 4.0, "TAIL")
     for name in order:
         drain, gate = side[name]
-        mos(row, "pmos", 8.0, 2.0, 1, drain, gate, "TAIL")
-    dummy(row, "pmos", 8.0, 2.0, "TAIL")
+        mos(row, "pmos", 8.0, 4.0, 1, drain, gate, "TAIL")
+    dummy(row, "pmos", 8.0, 4.0, "TAIL")
 
 
 def build():
