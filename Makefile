@@ -69,7 +69,7 @@ blocks:
 
 # Latch-up and wide-metal rules on the drawn core
 rules: layout
-	$(PYTHON) scripts/rules.py build/gds/divtap_core.gds divtap_core
+	$(PYTHON) scripts/rules.py build/gds/divtap_core.gds divtap_core --require-clean
 
 # Datasheet curves
 plots: deps seq

@@ -219,6 +219,8 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("top")
     parser.add_argument("--report", help="also write the violations to this file")
+    parser.add_argument("--require-clean", action="store_true",
+                        help="exit 3 when any rule has a violation")
     arguments = parser.parse_args()
 
     report = open(arguments.report, "w") if arguments.report else None
@@ -240,6 +242,10 @@ def main():
             continue
         for name, value in figures.items():
             print(f"{name} = {value}")
+        violations = sum(value for name, value in figures.items() if name.endswith("_violations"))
+        if arguments.require_clean and violations and status == 0:
+            progress(f"error: {check.__name__} has violations")
+            status = 3
     if report:
         report.close()
     return status

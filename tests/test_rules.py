@@ -322,3 +322,16 @@ def test_no_metal(tmp_path):
     assert result.returncode != 0
     assert "wide_metal_violations" not in figures
     assert figures["lu_b_violations"] == 0
+
+
+# Gate on a clean layout
+
+
+@pytest.mark.parametrize("space, code", [(0.25, 0), (0.23, 3)])
+def test_require_clean(tmp_path, space, code):
+    path = draw(tmp_path / "gate.gds", TIE + lines(METAL2, 0.4, space, 2))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "top", "--require-clean"],
+                            capture_output=True, text=True)
+    print(result.stderr, end="")
+    assert result.returncode == code
+    assert "wide_metal_violations = " in result.stdout
