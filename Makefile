@@ -9,7 +9,7 @@ all: seq layout
 
 # Python packages that the measurements and tests import
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir pytest numpy
+	$(PYTHON) -m pip install --quiet --no-cache-dir pytest numpy klayout
 
 # Sequencer for d_cosim
 seq: build/seq/divtap_seq.vvp
