@@ -72,9 +72,10 @@ rules: layout
 	$(PYTHON) scripts/rules.py build/gds/divtap_core.gds divtap_core --require-clean
 
 # Datasheet curves
-plots: deps seq
+plots: deps seq layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plot_datasheet.py
+	$(KLAYOUT) -rd png=doc/plots/core_layout.png -r scripts/layout/plot_layout.py
 
 clean:
 	rm -rf build
