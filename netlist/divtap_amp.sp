@@ -25,11 +25,14 @@ xbcn VCN PB VDD VDD sg13_lv_pmos w=5u l=2u
 xdcn VCN VCN VSS VSS sg13_lv_nmos w=1u l=1u
 
 * Second stage
-* Long and wide: l 4u for output resistance at OUT = 0.3 V, w 80u so that X stays within a few mV of D1 at code 32
-xm6 OUT X VSS VSS sg13_lv_nmos w=80u l=4u ng=4
-* Output current source, 32 bias units: 80 uA, eight times the largest divider current, because the
-* second stage's gain at code 0 rises with its current against the divider's fixed load
-xm7 OUT PB VDD VDD sg13_lv_pmos w=160u l=2u ng=32
+* Long and wide: l 4u for output resistance at OUT = 0.3 V; w 55u keeps the current density of the
+* output source's 55 uA, so that X stays within a few mV of D1 at code 32
+xm6 OUT X VSS VSS sg13_lv_nmos w=55u l=4u ng=4
+* Output current source, 22 bias units: 55 uA, five and a half times the largest divider current
+* At code 63 and ss it has only 0.19 V across it, and its output conductance and its gm times PB's
+* residual set the PSRR at 20 MHz; 32 units left 17 dB there. Fewer units cost open-loop gain at
+* code 0, which is 60.4 dB at ff with 22.
+xm7 OUT PB VDD VDD sg13_lv_pmos w=110u l=2u ng=22
 
 * Miller compensation
 * 2.4 pF puts the loop crossover near 1.2 MHz, a third of the mirror pole at ff

@@ -1,5 +1,5 @@
 * divtap bias
-.subckt divtap_bias IBIAS PB EN_I CLAMP_I VDD VSS
+.subckt divtap_bias IBIAS PB EN_I ENB CLAMP_I VDD VSS
 
 * PMOS diode PA, unit of every current source on PB
 * 10u/2u at 5 uA runs near weak inversion, so the tail and output sources keep headroom at ss
@@ -12,15 +12,16 @@ xsw PA EN_I IBIAS VSS sg13_lv_nmos w=2u l=0.13u
 * Filter resistor from PA's gate to PB, gates only
 * About 0.75 Mohm of rhigh at ff and 100 C, where its sheet is lowest; with PB's line of about
 * 4.5 pF the pole stays near 50 kHz there and lower at the other corners
-xrf1 PA nf1 VSS rhigh w=0.5u l=100u
-xrf2 nf1 nf2 VSS rhigh w=0.5u l=100u
-xrf3 nf2 nf3 VSS rhigh w=0.5u l=100u
-xrf4 nf3 PB VSS rhigh w=0.5u l=100u
+xrf1 PA nf1 VDD rhigh w=0.5u l=100u
+xrf2 nf1 nf2 VDD rhigh w=0.5u l=100u
+xrf3 nf2 nf3 VDD rhigh w=0.5u l=100u
+xrf4 nf3 PB VDD rhigh w=0.5u l=100u
 
 * Bootstrap cap from PB to VDD, VDD on the bottom plate
-* 2.5 pF: PB's capacitance to VSS (gate-drain overlap, wire, resistor) is about 0.1 pF, so this
-* keeps PB's residual near -32 dB above the filter pole; more would slow the wake
-xcpb PB VDD cap_cmim w=40.8u l=40.8u
+* 4 pF: PB's capacitance to VSS and OUT, mostly the output source's gate-drain capacitance, sets
+* PB's residual above the filter pole, and the PSRR at 20 MHz, code 63, ss still follows it; the wake
+* sink below pays for the extra charge
+xcpb PB VDD cap_cmim w=52u l=52u
 
 * Filter bypass, closed while the clamp is asserted and until the hold below runs out
 * PMOS with its n-well on PA: without back bias it conducts at ss with PB near 0.55 V, where an
@@ -45,5 +46,23 @@ xh2n BYPASS_B HOLD_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpua PA EN_I VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * l 2u on PB: its leakage at ff, 100 C flows through the filter resistor and lifts PB above PA
 xpub PB EN_I VDD VDD sg13_lv_pmos w=0.5u l=2u
+
+* Wake sink, on from the enable until PB has arrived
+* Only the pin's 5 uA would discharge PB's 8 pF, which takes over 400 ns at ss. The long device pulls
+* PA down at about 40 uA at ss and near 120 uA at ff, where a faster slew would overshoot. Its gate is
+* the enable, so that in power-down no large gate sits at VDD: 1u/7u at VDD leaked 33 nA at ff, 100 C.
+xsk1 PA EN_I SK VSS sg13_lv_nmos w=1u l=7u
+xsk2 SK ARRIVED_B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* Arrival detector on PB
+* 1.2 bias units charge 14 fF once PB nears its final value, so the sink stops 20 to 50 mV above it
+* and the pin settles the rest; once tripped it stays off until the next power-down.
+xdet ARRIVED PB VDD VDD sg13_lv_pmos w=12u l=2u
+xdcap ARRIVED VSS cap_cmim w=3u l=3u
+xdrst ARRIVED ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Long PMOS for a low crossing current on the slow input ramp; short NMOS, since a long one has
+* VDD across it in power-down and leaked 9 nA at ff, 100 C
+xd1p ARRIVED_B ARRIVED VDD VDD sg13_lv_pmos w=0.5u l=1u
+xd1n ARRIVED_B ARRIVED VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .ends divtap_bias

@@ -18,7 +18,7 @@ xclp CLAMP_I CLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xcln CLAMP_I CLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Blocks
-xbias IBIAS PB PU CLAMP_I VDD VSS divtap_bias
+xbias IBIAS PB PU ENB CLAMP_I VDD VSS divtap_bias
 xamp SEL FBI OUT PB ENB VDD VSS divtap_amp
 xdiv OUT FBO VSS divtap_divider
 xclamp OUT CLAMP_I VSS divtap_clamp

@@ -252,10 +252,11 @@ PORTS = ["SEL", "FBI", "FBO", "OUT", "IBIAS", "BIAS_EN", "CLAMP", "PU", "VDD", "
 BELOW = 3.0          # room under a row's base for gate bars and its tie ring
 
 
-# Miller capacitor and the bypass hold capacitor
+# Miller capacitor, the bypass hold capacitor and the arrival detector's capacitor
 def capacitors(row):
     cmim(row, 40.0, "NZ", "OUT")
     cmim(row, 20.0, "HOLD", "VSS")
+    cmim(row, 3.0, "ARRIVED", "VSS")
 
 
 # Divider, upper and lower units alternating, dummies at both ends, then the nulling resistor
@@ -269,11 +270,12 @@ def divider(row):
     resistor(row, "rppd", 1.0, 19.0, "X", "NZ")
 
 
-# PB filter and its capacitor, next to the current sources
+# PB filter and its capacitor, under the current sources
+# PB's end comes first, so that its track stays short: every fF of PB to VSS raises its residual.
 def filter(row):
-    for upper, lower in [("PA", "NF1"), ("NF1", "NF2"), ("NF2", "NF3"), ("NF3", "PB")]:
+    cmim(row, 52.0, "PB", "VDD")
+    for upper, lower in [("PB", "NF3"), ("NF3", "NF2"), ("NF2", "NF1"), ("NF1", "PA")]:
         resistor(row, "rhigh", 0.5, 100.0, upper, lower)
-    cmim(row, 40.8, "PB", "VDD")
 
 
 # Mirror and cascodes interdigitated, ABBA with dummies
@@ -289,10 +291,14 @@ def nmos_devices(row):
         mos(row, "nmos", 8.0, 2.0, 1, drain, "VCN", source)
     dummy(row, "nmos", 8.0, 2.0, "VSS")
     mos(row, "nmos", 1.0, 1.0, 1, "VCN", "VCN", "VSS")
-    mos(row, "nmos", 80.0, 4.0, 4, "OUT", "X", "VSS")
+    mos(row, "nmos", 55.0, 4.0, 4, "OUT", "X", "VSS")
     mos(row, "nmos", 0.5, 0.13, 1, "X", "ENB", "VSS")
     mos(row, "nmos", 2.0, 0.13, 1, "OUT", "CLAMP_I", "VSS")
     mos(row, "nmos", 2.0, 0.13, 1, "PA", "PU", "IBIAS")
+    mos(row, "nmos", 1.0, 7.0, 1, "PA", "PU", "SK")
+    mos(row, "nmos", 0.4, 0.13, 1, "SK", "ARRIVED_B", "VSS")
+    mos(row, "nmos", 0.5, 0.13, 1, "ARRIVED", "ENB", "VSS")
+    mos(row, "nmos", 0.3, 0.13, 1, "ARRIVED_B", "ARRIVED", "VSS")
     mos(row, "nmos", 0.5, 0.13, 1, "HOLD", "CLAMP_I", "VSS")
     mos(row, "nmos", 0.3, 1.0, 1, "HOLD_B", "HOLD", "VSS")
     mos(row, "nmos", 0.3, 0.13, 1, "BYPASS_B", "HOLD_B", "VSS")
@@ -303,16 +309,19 @@ def nmos_devices(row):
 
 
 # Current sources in one row, one orientation
+# Every other device on PB sits left of the output source, so that PB's track ends at its gate contact.
 def pmos_devices(row):
     dummy(row, "pmos", 5.0, 2.0, "VDD")
     mos(row, "pmos", 10.0, 2.0, 2, "PA", "PA", "VDD")
     mos(row, "pmos", 10.0, 2.0, 2, "TAIL", "PB", "VDD")
     mos(row, "pmos", 5.0, 2.0, 1, "VCN", "PB", "VDD")
-    mos(row, "pmos", 160.0, 2.0, 32, "OUT", "PB", "VDD")
     mos(row, "pmos", 1.0, 2.0, 1, "HOLD", "PB", "VDD")
+    mos(row, "pmos", 0.5, 2.0, 1, "PB", "PU", "VDD")
+    mos(row, "pmos", 12.0, 2.0, 1, "ARRIVED", "PB", "VDD")
+    mos(row, "pmos", 110.0, 2.0, 22, "OUT", "PB", "VDD")
     dummy(row, "pmos", 5.0, 2.0, "VDD")
     mos(row, "pmos", 0.5, 0.5, 1, "PA", "PU", "VDD")
-    mos(row, "pmos", 0.5, 2.0, 1, "PB", "PU", "VDD")
+    mos(row, "pmos", 0.5, 1.0, 1, "ARRIVED_B", "ARRIVED", "VDD")
     mos(row, "pmos", 0.5, 1.0, 1, "HOLD_B", "HOLD", "VDD")
     mos(row, "pmos", 0.5, 0.13, 1, "BYPASS_B", "HOLD_B", "VDD")
     mos(row, "pmos", 0.5, 0.13, 1, "ENB", "BIAS_EN", "VDD")
@@ -341,9 +350,9 @@ def build():
             (lambda row: pair(row, "ABBA"), lambda row: well(row, "TAIL")),
             (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL")),
             (nmos_devices, tie_ring),
+            (filter, lambda row: well(row, "VDD")),
             (pmos_devices, lambda row: well(row, "VDD")),
-            (bypass, lambda row: well(row, "PA")),
-            (filter, None)]
+            (bypass, lambda row: well(row, "PA"))]
     y = 0.0
     channels = []
     left = 0.0
