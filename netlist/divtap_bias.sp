@@ -11,7 +11,9 @@ xsw PA EN_I IBIAS VSS sg13_lv_nmos w=2u l=0.13u
 
 * Filter resistor from PA's gate to PB, gates only
 * About 0.75 Mohm of rhigh at ff and 100 C, where its sheet is lowest; with PB's line of about
-* 4.5 pF the pole stays near 50 kHz there and lower at the other corners
+* 7 pF the pole stays near 30 kHz there and lower at the other corners.
+* The resistors lie in an n-well on VDD, so that their body capacitance goes to VDD rather than to VSS,
+* where it raised PB's residual by about 2 dB.
 xrf1 PA nf1 VDD rhigh w=0.5u l=100u
 xrf2 nf1 nf2 VDD rhigh w=0.5u l=100u
 xrf3 nf2 nf3 VDD rhigh w=0.5u l=100u
@@ -19,8 +21,8 @@ xrf4 nf3 PB VDD rhigh w=0.5u l=100u
 
 * Bootstrap cap from PB to VDD, VDD on the bottom plate
 * 4 pF: PB's capacitance to VSS and OUT, mostly the output source's gate-drain capacitance, sets
-* PB's residual above the filter pole, and the PSRR at 20 MHz, code 63, ss still follows it; the wake
-* sink below pays for the extra charge
+* PB's residual above the filter pole, and the PSRR at 20 MHz, code 63, ss still follows it.
+* The wake sink below removes the extra charge.
 xcpb PB VDD cap_cmim w=52u l=52u
 
 * Filter bypass, closed while the clamp is asserted and until the hold below runs out
@@ -48,15 +50,16 @@ xpua PA EN_I VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xpub PB EN_I VDD VDD sg13_lv_pmos w=0.5u l=2u
 
 * Wake sink, on from the enable until PB has arrived
-* Only the pin's 5 uA would discharge PB's 8 pF, which takes over 400 ns at ss. The long device pulls
-* PA down at about 40 uA at ss and near 120 uA at ff, where a faster slew would overshoot. Its gate is
-* the enable, so that in power-down no large gate sits at VDD: 1u/7u at VDD leaked 33 nA at ff, 100 C.
+* Only the pin's 5 uA would discharge PB's 7 pF, which takes over 400 ns at ss. The long device pulls
+* PA down at 15 to 20 uA at every corner, slow enough that the detector stops it in time at ff.
+* Its gate is the enable, so that no large gate sits at VDD in power-down, where 1u/7u leaked 33 nA
+* at ff, 100 C.
 xsk1 PA EN_I SK VSS sg13_lv_nmos w=1u l=7u
 xsk2 SK ARRIVED_B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Arrival detector on PB
-* 1.2 bias units charge 14 fF once PB nears its final value, so the sink stops 20 to 50 mV above it
-* and the pin settles the rest; once tripped it stays off until the next power-down.
+* 1.2 bias units charge 14 fF once PB nears its final value, so the sink stops within about 20 mV
+* of it and the diode settles the rest. Once tripped, it stays off until the next power-down.
 xdet ARRIVED PB VDD VDD sg13_lv_pmos w=12u l=2u
 xdcap ARRIVED VSS cap_cmim w=3u l=3u
 xdrst ARRIVED ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

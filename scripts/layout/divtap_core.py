@@ -271,7 +271,8 @@ def divider(row):
 
 
 # PB filter and its capacitor, under the current sources
-# PB's end comes first, so that its track stays short: every fF of PB to VSS raises its residual.
+# PB's end comes first to keep its track short, since every fF from PB to VSS raises its residual.
+# The row sits in a VDD well, so that the resistor bodies couple PB to VDD rather than to VSS.
 def filter(row):
     cmim(row, 52.0, "PB", "VDD")
     for upper, lower in [("PB", "NF3"), ("NF3", "NF2"), ("NF2", "NF1"), ("NF1", "PA")]:
