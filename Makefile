@@ -31,7 +31,7 @@ test: deps seq
 	$(PYTHON) -m pytest -q tests
 
 # Whole chain at the typical corner
-chain: deps seq
+chain: deps seq layout
 	signoff sim signoff/divtap.toml chain --corner tt_1p20V_25C
 
 # Every configuration, whole, then what is still open
@@ -41,7 +41,7 @@ signoff: deps seq layout
 
 # Shortest benches at the corner crossings, outside CI
 CROSSINGS := ff_1p08V_100C ss_1p32V_0C ss_1p08V_100C_rbcs ff_1p32V_0C_rwcs ss_1p08V_0C_rbcs
-crossings: deps seq
+crossings: deps seq layout
 	@for corner in $(CROSSINGS); do for bench in transfer stability settling psrr wake; do \
 	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$${bench}_$$corner | grep '^row' || exit 1; done; done
@@ -49,12 +49,12 @@ crossings: deps seq
 # Offset over 300 mismatch samples at one corner, outside CI
 CORNER ?= tt_1p20V_25C
 JOBS ?= 2
-offset300: deps seq
+offset300: deps seq layout
 	signoff sim signoff/divtap.toml offset --corner $(CORNER) --samples 300 -j $(JOBS) --out build/offset300/$(CORNER)
 
 # PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart, outside CI
 CORNERS := tt_1p20V_25C ss_1p08V_0C ff_1p32V_100C
-psrr-extra: deps seq
+psrr-extra: deps seq layout
 	@for corner in $(CORNERS); do for bench in psrr_pin5p psrr_core psrr_decode; do \
 	  signoff sim benches/psrr_extra/divtap_psrr_extra.toml $$bench --corner $$corner \
 	    --out build/psrr_extra/$${bench}_$$corner | grep "^$$bench " || exit 1; done; done
