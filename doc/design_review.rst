@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan. Each
-finding below was worked through a concrete case, accepted, and fixed in the plan
-before design. The last column names the bench, and where it prints its figure,
-that covers the case. Figures quoted in this table come from ``signoff run
-signoff/divtap.toml`` on the schematic with estimated wire loads; the core is not
-drawn yet.
+finding below was worked through a concrete case, accepted, and fixed in the plan.
+Findings R1 to R10 came before design, R11 to R15 from the first circuit's
+measurements, and R16 to R20 from a review of the revised plan. The last column
+names the bench, and where it prints its figure, or the run that covers the case.
+
+Figures quoted in this table come from ``signoff run signoff/divtap.toml`` and
+``signoff run signoff/divtap_core.toml`` on 2026-12-25, with the core drawn and
+simulated extracted and the string, tree and decode as schematics with estimated
+wire loads, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,62 +27,68 @@ drawn yet.
        leaks 65 nA or more in power-down at ff, 1.32 V, 100 C.
      - blocking
      - The switch is a short-channel NMOS with its gate at VDD when on
-       (divtap_bias).
-     - chain and wake print ``ibias_pin_ua``; supply at ff prints ``pd_na``
+       (divtap_bias). The pin current is 5.001 to 5.013 uA.
+     - chain and wake print ``ibias_pin_ua`` (project row ibias_pin); supply at
+       ff prints ``pd_na``
    * - R2
      - VDD ripple on the gates of the 63 conducting pass gates couples into the
        string and reaches OUT at about -42 dB at 100 kHz.
      - major
      - Level 1 and 2 gates at W L of 0.25 um2 or less, wider gates only at
-       levels 3 to 6; the pair's n-well on its common source. The tap ripple is
-       still -50.7 dB at 100 kHz, code 32, ff, against a budget of -56 dB at the
-       tap, and this path sets the PSRR (44.8 dB). Listed as an unmet budget.
-     - psrr at codes 32 and 63 prints ``tap_ripple_100k_db``
+       levels 3 to 6, the pair's n-well on its common source, and the decode on
+       the filtered VDDQ (R17). The separate tap budget was replaced by the
+       total PSRR with margin (R14). The tap ripple is -53.1 dB at 100 kHz,
+       code 32, ff.
+     - psrr at codes 32 and 63 prints ``tap_ripple_100k_db``; project row
+       psrr_100k_margin
    * - R3
      - Open-loop gain is lowest at ff, 100 C, code 63, and the finite-gain error
        there breaks the 0.4 LSB row.
      - major
-     - Gain budget at OUT = 0.891 V at every corner. The lv NMOS Early voltage
-       of 1 to 3 V held the simple mirror to about 35 dB in the first stage, so
-       the mirror is cascoded. The budget of 66 dB is not reached at ff (54.0 dB
-       at code 0, 55.9 dB at code 63); the error it leaves, 0.19 LSB at code 63,
-       is within the abs_error row. Listed as an unmet budget.
-     - stability prints ``gain_ol_code0_db`` and ``gain_ol_code63_db``;
-       transfer prints ``err_code63_lsb``
+     - The mirror is cascoded, the pair and second stage are long, and the
+       budget is 60 dB at every corner (R18). The stability bench gives 60.4 dB
+       at ff, code 0, the lowest of the three corners.
+     - stability prints ``gain_ol_db`` at codes 0 and 63 (project row gain_ol);
+       transfer prints ``err_code0_lsb`` and ``err_code63_lsb``
    * - R4
      - With the nulling resistor at 1/gm the divider pole and the mirror pole
        leave 41 to 54 degrees at a 4 to 6 MHz crossover.
      - major
-     - Loop crossover near 1.8 MHz, nulling resistor about 2.3/gm6, output
-       source of 42 uA, four times the largest divider current (10 uA).
-     - stability at codes 0 and 63, every corner (``pm_deg``)
+     - Loop crossover of 1.1 to 1.2 MHz, a 2.4 pF Miller capacitor with an
+       rppd nulling resistor, and an output source of 55 uA, six times the
+       largest divider current (9 uA). The phase margin is 63.7 to 70.4 degrees.
+     - stability at codes 0 and 63, every corner (``pm_deg``); core_stability
+       in the core's own configuration
    * - R5
      - Code-bit and control inverters leak 42 to 150 nA at ff, 1.32 V, 100 C,
        so power-down current can reach 240 nA.
      - major
      - A leakage budget by device group; short-channel devices wherever a
-       device is off in power-down, because the long-channel lv NMOS leaks
-       more (about 14 nA/um at ff, 100 C, against 2 nA/um at the minimum
-       length, from a device sweep of the kit's models run while designing).
+       device is off with VDD across it in power-down, because the long-channel
+       lv NMOS leaks more. The power-down current is 107.7 nA at ff, of which
+       the decode draws 40.9 nA.
      - supply at ff prints ``pd_core_na``, ``pd_decode_na`` and ``pd_refs_na``
+       (project row pd_decode)
    * - R6
      - PB starts at VDD and only the bench's 5 uA pulls it down, so with a large
        bootstrap capacitor PB takes 0.9 to 1.6 us to settle at ss.
      - major
-     - 40 kohm of rppd between the switch and PB and a 1 pF bootstrap
-       capacitor.
-     - wake prints ``pb_settle_ns`` and ``ready_error_lsb``
+     - The filter bypass closes during the clamp phase, and a wake sink of 15
+       to 20 uA pulls PA down until a detector on PB stops it. PB settles in 87
+       to 157 ns.
+     - wake prints ``pb_settle_ns`` and ``ready_error_lsb`` (project row
+       pb_settle)
    * - R7
      - A 30-sample estimate of 3 sigma has about 13% error, so a design at
        2.56 mV prints above 2.8 mV in about one draw in five.
      - major
-     - Pair 64 um2 a side; mirror 64 um2 a side in strong inversion.
-     - offset (30 samples at each corner); ``make offset300`` gives 2.08 mV
-       for mean plus 3 sigma over 300 samples at tt
+     - Pair 128 um2 a side and mirror 81 um2 a side, held to 2.3 mV (R15).
+     - offset (30 samples at each corner); ``make offset300`` at three corners
    * - R8
      - Slew was computed from the second-stage current, not I_tail/Cc.
      - minor
-     - Slew taken as I_tail/Cc, about 2.5 V/us.
+     - Slew taken as I_tail/Cc. The code 0 to 63 step rises at 1.5 to 1.7 V/us
+       from 20 to 80%.
      - settling prints ``slope_v_per_us``
    * - R9
      - CI time was taken at the minimum of each run.
@@ -90,15 +100,90 @@ drawn yet.
      - When the tree's path changes, the inner nodes dump their charge on the
        output node, giving 5 to 34 LSB ns for a code 31 to 32 step.
      - minor (stretch)
-     - None inside a plain binary tree; the stretch row is printed as a miss.
+     - None inside a plain binary tree; the stretch row is printed as a miss
+       (18.3 to 24.7 LSB ns).
      - glitch at codes 31 to 32 and back (``area_lsb_ns``)
+   * - R11
+     - Above a few MHz PB followed the IBIAS pin's node, which the pin's 1 pF
+       of routing pulls towards ground, so the PSRR fell to 11.1 dB near
+       3.5 MHz at ff, between the specification's spot frequencies.
+     - major
+     - The pin diode PA feeds PB through a gate-only rhigh filter of about a
+       megohm, with a 4 pF cap_cmim from PB to VDD and a bypass that is closed
+       during the wake. PB's worst residual over 100 kHz to 20 MHz is -34.6 dB,
+       and the worst PSRR over the band 20.6 dB (ss, code 63, 20 MHz).
+     - psrr prints ``psrr_band_min_db`` and ``pb_residual_db`` (project rows
+       psrr_band and pb_residual); ``make psrr-extra`` with 5 pF on the pin
+   * - R12
+     - Opening the loop at FB with a 1 GH inductor left the divider output
+       without the input pair's gate capacitance and overstated the phase
+       margin by 2.4 to 2.9 degrees.
+     - minor
+     - The loop gain is measured by Tian's method with the loop closed.
+     - stability; its unit test has a loop whose break point carries a load
+   * - R13
+     - The datasheet blamed the pass-gate drive for the PSRR dip near 3 MHz,
+       which the amplifier's path through PB set.
+     - minor
+     - The datasheet's PSRR text follows the split-supply measurement.
+     - ``make psrr-extra`` (psrr_core and psrr_decode benches)
+   * - R14
+     - The budgets of 66 dB of open-loop gain and -56 dB of tap ripple were
+       missed while the rows held.
+     - minor
+     - Totals with margin replace the allocation: absolute error at most
+       0.3 LSB and PSRR at 100 kHz at least 43 dB at every corner. They read
+       0.189 LSB and 46.8 dB at ff.
+     - project rows abs_error_margin and psrr_100k_margin
+   * - R15
+     - Offset read 2.38 mV at ss for 30 samples, above the 2.3 mV design
+       target.
+     - minor
+     - Larger pair, mirror and divider units; the 30-sample mean plus 3 sigma
+       is 1.94 to 1.96 mV.
+     - project row offset_margin; ``make offset300`` at tt, ss and ff
+   * - R16
+     - With PA at the pin, a filter pole of 300 kHz leaves PB's residual at
+       -28 dB with 1 pF and about -15 dB with 5 pF on the pin.
+     - major
+     - Filter pole below 100 kHz from the rhigh resistors, VDD on the bottom
+       plate of PB's capacitor, and the filter's resistors in an n-well on VDD.
+     - psrr prints ``pb_residual_db``; ``make psrr-extra`` with 5 pF on the pin
+   * - R17
+     - The pass-gate path alone gave -22.7 dB at OUT at 3.5 MHz.
+     - major
+     - The decode runs from VDDQ, 150 kohm of rppd and 10 pF of cap_cmim. Its
+       droop at the 31 to 32 change is 27.8 to 44.8 mV, and settling holds at
+       0.71 us at ss.
+     - glitch prints ``vddq_droop_mv``; settling at ss; psrr_decode in
+       ``make psrr-extra``
+   * - R18
+     - The absolute error at ff rested on a systematic offset of about +0.6 mV
+       cancelling a gain error of -0.30 LSB.
+     - major
+     - Open-loop gain at least 60 dB and systematic offset within 0.3 mV at
+       every corner. The nominal offset is 0.02 to 0.11 mV.
+     - project rows gain_ol, systematic_offset and abs_error_margin
+   * - R19
+     - A switch-sized PMOS bypass runs near threshold at ss, 1.08 V, 0 C, so
+       PB's last 100 mV takes 0.4 to 0.7 us.
+     - minor
+     - A 12u/0.5u PMOS bypass with its n-well on PA, 0.25 times PA's 1/gm at
+       that crossing, held closed for about 0.55 us after the clamp release.
+     - wake at ss and at the crossings (``pb_settle_ns``); bias_ss block deck
+   * - R20
+     - A divider of 60 to 67 kohm draws up to 14.9 uA at code 63.
+     - minor
+     - The divider is 99 kohm.
+     - stability at code 63
    * - C1
      - Rows that the specification sets on the extracted core (PSRR at 100 kHz,
-       phase margin) are judged in a configuration of kind models, which
-       simulates schematics, so layout capacitance at FB and the first-stage
-       output, or an LVS mismatch, would pass unseen.
+       phase margin) were judged on schematics, so layout capacitance or an LVS
+       mismatch would pass unseen.
      - major
-     - A second configuration of kind analog for divtap_core, with the same
-       corners and limits, runs the psrr and stability benches on the
-       extracted core with DRC and LVS required. It waits for the core layout.
-     - listed in signoff/pending (``core_analog_config``)
+     - The core is drawn by scripts/layout/divtap_core.py. Every row of
+       signoff/divtap.toml simulates it extracted, and signoff/divtap_core.toml
+       (kind analog) requires zero DRC errors, an LVS match and its own phase
+       margin row (60.0 degrees at ff).
+     - ``signoff run signoff/divtap_core.toml``; a planted layout fault that
+       LVS catches

@@ -4,7 +4,7 @@ divtap is a 6-bit buffered resistor-string DAC hard macro for IHP SG13G2. It set
 
     OUT(k) = 2 VREFL + k (VREFH - VREFL) / 32,   k = CODE[5:0]
 
-Every PMOS current source takes its gate from the bias line PB, a diode from VDD that is tied to VDD by a cap_cmim. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier. An rppd resistor and an NMOS switch keep the IBIAS pin's capacitance off PB. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
+Every PMOS current source takes its gate from the bias line PB, which is tied to VDD by a cap_cmim and fed from the pin diode PA through about a megohm of rhigh that carries no DC current. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier, and the filter keeps the IBIAS pin's capacitance off PB. The code-bit inverters run from VDDQ, a low-pass of VDD, so that VDD ripple stays off the pass-gate drive. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
 
 ```
  VREFH ── divtap_string (64 rppd, foot switch) ── VREFL           IBIAS (5 uA drawn out)
@@ -19,60 +19,81 @@ The divtap datasheet gives the ports, the operating conditions and the curves.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/divtap.toml` on 2026-12-25, on the schematic netlists with estimated wire loads (the core is not drawn yet, so nothing is extracted and no figure comes from a model). The worst corner is given.
+Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. No figure comes from a model. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.136 LSB | tt | met, schematic |
-| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.191 LSB | ff | met, schematic |
-| Absolute error over all 64 codes | at most 0.4 LSB | 0.191 LSB | ff | met, schematic |
-| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 2.27 mV | tt | met, schematic |
-| PSRR at 100 kHz, code 32 | at least 40 dB | 44.8 dB | ff | met, schematic (the specification asks for the extracted core) |
-| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 21.5 dB | ff | met, schematic |
-| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.0001 dB | ff | met, schematic |
-| Phase margin into 2 pF, codes 0 and 63 | at least 55 deg | 69.4 deg | ff | met, schematic (the specification asks for the extracted core) |
-| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.52 us | ff | met, schematic |
-| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 33.7 LSB ns | ss | missed, schematic |
-| EN to READY | at most 2 us | 1.905 us | all | met, schematic |
-| OUT at code 63 when READY rises | at most 0.5 LSB | 0.191 LSB | ff | met, schematic |
-| Active current from VDD and the references | at most 120 uA | 57.8 uA | tt | met, schematic |
-| Power-down current, sequencer excluded | at most 200 nA | 80.3 nA | ff | met, schematic |
+| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.106 LSB | tt | met, extracted core |
+| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.222 LSB | ff | met, extracted core |
+| Absolute error over all 64 codes | at most 0.4 LSB | 0.189 LSB | ff | met, extracted core |
+| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 1.94 mV | tt | met, extracted core |
+| PSRR at 100 kHz, code 32 | at least 40 dB | 46.8 dB | ff | met, extracted core |
+| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 25.7 dB | ss | met, extracted core |
+| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.010 dB | tt | met, extracted core |
+| Phase margin into 2 pF, codes 0 and 63 | at least 55 deg | 63.7 deg | ff | met, extracted core |
+| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.71 us | ss | met, extracted core |
+| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 24.7 LSB ns | ff | missed, extracted core |
+| EN to READY | at most 2 us | 1.905 us | all | met, extracted core |
+| OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met, extracted core |
+| Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
+| Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
 | Model against the transistors | within 0.25 LSB | | | not built |
 | Sequencer testbench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | | not built |
 
-The configuration adds rows of the project's own from the design review, met in the same run on the schematic: IBIAS pin current 4.999 to 5.011 uA (within 4.9 to 5.1 uA), PB settled within 10 mV in at most 249 ns (at most 300 ns), decode power-down current 46.1 nA at ff (at most 80 nA), and the offset, active and power-down rows repeated at every corner (worst offset 2.38 mV at ss).
+The configuration adds rows of the project's own from the design review, all met on the extracted core at every corner:
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| IBIAS pin current | 4.9 to 5.1 uA | 5.013 uA | ff |
+| PB settled within 10 mV after EN | at most 300 ns | 157 ns | ff |
+| Worst PSRR from 100 kHz to 20 MHz, codes 32 and 63 | at least 20 dB | 20.6 dB | ss |
+| Worst residual of PB against VDD over the same band | at most -30 dB | -34.6 dB | ss |
+| PSRR at 100 kHz with margin | at least 43 dB | 46.8 dB | ff |
+| Open-loop gain at codes 0 and 63 | at least 60 dB | 60.4 dB | ff |
+| Systematic input offset | within 0.3 mV | 0.11 mV | ff |
+| Absolute error with margin | at most 0.3 LSB | 0.189 LSB | ff |
+| Offset, 30 samples, with margin | within 2.3 mV | 1.96 mV | ss |
+| Decode power-down current | at most 80 nA | 40.9 nA | ff |
+
+The active, power-down and offset rows are also run at every corner. The core's own configuration (kind analog) passes DRC and LVS, and the core alone, with SEL fed through an rppd that stands in for the tree, has a phase margin of 60.0 degrees at ff. The project's rule script finds no LU.b or wide-metal violation on the core (`make rules`).
 
 The glitch row is a stretch row. A plain binary tree dumps the charge of its inner nodes on the output when the path changes, and no attempt has been spent on it.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends with SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built or not met yet. CI prints that list after each run.
+The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the drawn core extracted. `signoff/divtap_core.toml` checks the drawn core alone (DRC, LVS and its own phase margin). Only a run whose last line is SIGNOFF PASS is signed off. Today both runs end with SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built or not met yet. CI prints that list after each run.
+
+signoff refuses the project's rule script as a command bench, because the script reads the GDS rather than a netlist. The two rule rows of `signoff/divtap_core.toml` therefore stand in `signoff/pending` with a reason that starts with 'tool:', and `make rules` gates CI in their place.
 
 ## Getting started
 
-These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the core from the kit's PCells into `build/gds/divtap_core.gds` (`scripts/layout/divtap_core.py`) |
 | `make chain` | runs the whole chain (wake, code steps, power-down, with the sequencer in Icarus) at the typical corner and prints its results |
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (`build/gds/divtap_core.gds`) and prints each violation with its place in um |
 
-Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300` (300 mismatch samples), `make blocks` (block checking decks) and `make plots` (the datasheet curves).
+Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300 CORNER=...` (300 mismatch samples at one corner), `make psrr-extra` (PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart), `make blocks` (block checking decks) and `make plots` (the datasheet curves and the layout picture).
 
-`.ci/run` installs the packages it uses, builds the sequencer, runs `make test` and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+`.ci/run` installs the packages it uses, builds the sequencer and the layout, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block: `divtap_string`, `divtap_tree` (typed out by `gen_tree.py`), `divtap_decode`, `divtap_core` with `divtap_bias`, `divtap_amp`, `divtap_divider` and `divtap_clamp`; the analog top `divtap` and the mixed top `divtap_macro` |
+| `scripts/layout/` | the core's layout script and the script that draws its picture |
+| `scripts/` | the rule script (`rules.py`) and the datasheet plots |
 | `rtl/` | `divtap_seq.sv`, the wake sequencer |
 | `benches/` | one ngspice deck a row of the specification, and the shared bench sources in `benches/include/` |
 | `benches/blocks/` | block-level checking decks for the string, tree, decode, device Early voltage and the bench bias sink (plain ngspice, `make blocks`, outside CI) |
 | `benches/measure/` | the measurement code shared by the benches and their unit tests |
 | `benches/crossings/` | the corner crossings run outside CI (`make crossings`) |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `tests/` | unit tests of the measurement code; inputs written for them are in `tests/cases/` |
+| `benches/psrr_extra/` | the PSRR benches with 5 pF on the pin and with split supplies, outside CI (`make psrr-extra`) |
+| `signoff/` | the two configurations, the copy of the locked limits, and the pending list |
+| `tests/` | unit tests of the measurement code and the rule script; inputs written for them are in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table and notes on design failures |

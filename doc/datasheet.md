@@ -6,7 +6,7 @@ divtap is a 6-bit buffered resistor-string DAC for IHP SG13G2 on sg13_lv devices
 
 so with VREFL = 0.15 V and VREFH = 0.45 V, code 0 gives 0.300 V and code 63 gives 0.890625 V.
 
-All figures in this datasheet come from `signoff run signoff/divtap.toml` on 2026-12-25, on schematic netlists with estimated wire loads, unless a row says otherwise. The core is not drawn yet, so no figure is extracted, and no figure comes from a model.
+All figures in this datasheet come from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25, unless a section names another run. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with the wiring capacitance that Magic extracts. The string, tree and decode are simulated as schematics with estimated wire loads. No figure comes from a model.
 
 ## Ports
 
@@ -15,7 +15,7 @@ All figures in this datasheet come from `signoff run signoff/divtap.toml` on 202
 | VDD, VSS | supply | 1.08 to 1.32 V | shared core supply |
 | VREFL | analog in | 0.15 V | bottom of the string; draws about 3 uA |
 | VREFH | analog in | 0.45 V | top of the string; supplies about 3 uA |
-| IBIAS | analog in | 5 uA drawn out | the macro sources the current from VDD through a PMOS diode; the pin sits between 0.3 V (ss, 1.08 V) and 0.7 V (ff, 1.32 V) |
+| IBIAS | analog in | 5 uA drawn out | the macro sources the current from VDD through a PMOS diode and an NMOS switch |
 | CODE[5:0] | digital in | VDD levels | static between updates |
 | EN | digital in | VDD levels | asynchronous; high wakes the macro, low powers it down at once |
 | RST_N | digital in | VDD levels | asynchronous reset of the sequencer; must be low at power-up |
@@ -34,72 +34,95 @@ All figures in this datasheet come from `signoff run signoff/divtap.toml` on 202
 | IBIAS | | 5 | | uA |
 | CLK frequency | | 50 | | MHz |
 | Load on OUT | | 2 | | pF |
+| Capacitance on the IBIAS pin | | 1 | 5 | pF |
 
 The three corners of sign-off are tt at 1.20 V and 25 C, ss at 1.08 V and 0 C (resistors and capacitors at their worst case), and ff at 1.32 V and 100 C (resistors and capacitors at their best case).
 
 ## Electrical characteristics
 
+Extracted core, nominal devices unless the condition says otherwise.
+
 | Parameter | Condition | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Absolute error, worst of 64 codes | nominal devices | 0.136 | 0.160 | 0.191 | 0.4 | LSB |
-| Error at code 0 | | 0.136 | 0.160 | 0.125 | | LSB |
-| Error at code 63 | | -0.079 | -0.048 | -0.191 | | LSB |
-| Largest DNL | | 0.004 | 0.005 | 0.009 | | LSB |
-| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | 2.27 | 2.38 at the worst of ss and ff | | 2.8 | mV |
-| PSRR at 100 kHz | code 32 | 46.2 | 45.6 | 44.8 | 40 | dB |
-| PSRR at 1 MHz | code 32 | 23.2 | 22.6 | 22.8 | | dB |
-| PSRR at 20 MHz | code 32 | 22.4 | 23.5 | 21.5 | 20 (stretch) | dB |
-| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | 0.000 | 0.000 | 0.000 | 3 | dB |
-| Phase margin | codes 0 and 63, worse of the two | 72.6 | 73.4 | 69.4 | 55 | deg |
-| Loop crossover | code 0 | 1.84 | 1.80 | 1.64 | | MHz |
-| Open-loop gain | code 0 / code 63 | 61.4 / 67.0 | 63.0 / 66.8 | 54.0 / 55.9 | | dB |
-| Settling, code 0 to 63 | within 0.5 LSB | 0.36 | 0.39 | 0.52 | 1.0 | us |
-| Slew, 20 to 80% | code 0 to 63 | 2.04 | 1.89 | 2.11 | | V/us |
-| Glitch area | codes 31 to 32 and back | 24.5 to 33.7 over corners | | | 0.5 (stretch) | LSB ns |
-| Active current | VDD and references, code 63 | 57.8 | 56.1 | 59.3 | 120 (tt) | uA |
-| Power-down current | VDD and references, sequencer excluded | 1.8 | 1.2 | 80.3 | 200 (ff) | nA |
+| Absolute error, worst of 64 codes | | 0.103 | 0.101 | 0.189 | 0.4 | LSB |
+| Error at code 0 | | 0.103 | 0.101 | 0.189 | | LSB |
+| Error at code 63 | | -0.063 | -0.056 | -0.076 | | LSB |
+| Largest DNL | | 0.003 | 0.003 | 0.007 | | LSB |
+| Input offset, nominal devices | code 32 | 0.02 | 0.03 | 0.11 | | mV |
+| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | 1.94 | 1.96 | 1.96 | 2.8 | mV |
+| PSRR at 100 kHz | code 32 | 47.9 | 48.2 | 46.8 | 40 | dB |
+| PSRR at 1 MHz | code 32 | 37.8 | 37.7 | 34.0 | | dB |
+| PSRR at 20 MHz | code 32 | 26.1 | 25.7 | 26.6 | 20 (stretch) | dB |
+| Worst PSRR from 100 kHz to 20 MHz | codes 32 and 63 | 24.7 | 20.6 | 25.4 | | dB |
+| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | 0.010 | 0.009 | 0.004 | 3 | dB |
+| Phase margin | codes 0 and 63, worse of the two | 65.8 | 65.5 | 63.7 | 55 | deg |
+| Loop crossover | code 0 | 1.24 | 1.19 | 1.13 | | MHz |
+| Open-loop gain | code 0 / code 63 | 70.5 / 77.4 | 71.9 / 75.7 | 60.4 / 61.7 | | dB |
+| Settling, code 0 to 63 | within 0.5 LSB | 0.47 | 0.71 | 0.66 | 1.0 | us |
+| Slew, 20 to 80% | code 0 to 63 | 1.63 | 1.51 | 1.72 | | V/us |
+| Glitch area | codes 31 to 32 and back | 18.3 to 24.7 over corners | | | 0.5 (stretch) | LSB ns |
+| VDDQ droop | code 31 to 32 | 35.4 | 27.8 | 44.8 | | mV |
+| Active current | VDD and references, code 63 | 72.4 | 70.3 | 73.9 | 120 (tt) | uA |
+| Power-down current | VDD and references, sequencer excluded | 9.6 | 9.7 | 107.7 | 200 (ff) | nA |
 
-The PSRR is set by VDD ripple on the gates of the conducting pass gates, which couples into the string. Below the loop's bandwidth the buffer passes that tap ripple to OUT with its gain of 2, so the PSRR falls to a minimum of about 12 dB near 3 MHz and recovers above it. A 5 mV ripple near 3 MHz therefore moves OUT by about 1.3 mV (0.13 LSB).
+The absolute error is largest at code 0 at ff. The specification's offset row runs 30 samples at tt. The project's own rows run the same 30 samples at ss and ff as well. Over 300 samples (`make offset300` at each corner, 2026-12-25, extracted core) the mean plus 3 sigma is 1.84 mV at tt, 1.87 mV at ss and 1.83 mV at ff, with a sigma of 0.60, 0.61 and 0.56 mV.
 
-The two curves below are drawn by `scripts/plot_datasheet.py` from `signoff sim` runs of the psrr and transfer benches at each corner, on the schematic.
+VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PB's residual against VDD into a current at OUT. With each path rippled alone (`make psrr-extra`, 2026-12-25, extracted core), the decode's path gives 49.4 dB at 100 kHz at tt and stays above 45 dB over the band, so it sets the PSRR at 100 kHz. The core's path gives 57.4 dB at 100 kHz, and its worst over the band, 24.7 dB at tt and 20.6 dB at ss at code 63, 20 MHz, sets the PSRR at high frequency. At ss and code 63 the output source has only 0.19 V across it, near the edge of saturation, and its output conductance adds to the current it injects. A 5 mV ripple at 20 MHz therefore moves OUT by at most about 0.5 mV (0.05 LSB).
+
+With 5 pF on the IBIAS pin instead of 1 pF, the worst PSRR over the band is 24.8, 20.6 and 24.1 dB and PB's worst residual -33.2, -33.0 and -30.2 dB at tt, ss and ff (`make psrr-extra`, 2026-12-25, extracted core).
+
+The two curves below are drawn by `scripts/plot_datasheet.py` from `signoff sim` runs of the psrr and transfer benches at each corner, on the extracted core.
 
 ![PSRR from VDD to OUT at code 32](plots/psrr.png)
 
 ![Absolute error of every code](plots/transfer_error.png)
 
-The power-down current at ff is 46 nA in the decode (which stays powered and drives the tree's gates), 33 nA in the core and 1.3 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
-
-The specification's offset row runs 30 samples at tt. The project's own row runs the same 30 samples at ss and ff as well, and the worst of the three corners is 2.38 mV at ss. Over 300 samples at tt (`make offset300`, 2026-12-25, schematic) the mean is 0.10 mV and sigma 0.66 mV, so the mean plus 3 sigma is 2.08 mV.
+The power-down current at ff is 40.9 nA in the decode, which stays powered and drives the tree's gates, 63.5 nA in the core and 3.4 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
 
 ## Wake and power-down
 
-EN rising turns on the bias, the amplifier and the string at once, through logic only. The sequencer synchronises EN in two stages, releases the clamp on the 32nd rising CLK edge after EN and raises READY on the 96th. At 50 MHz READY rises 1.90 to 1.92 us after EN. PB settles within 10 mV of its final value 212 to 249 ns after EN.
+EN rising turns on the bias, the amplifier and the string at once, through logic only. The sequencer synchronises EN in two stages, releases the clamp on the 32nd rising CLK edge after EN and raises READY on the 96th. At 50 MHz READY rises 1.90 to 1.92 us after EN.
+
+During the wake the bias filter is bypassed, so that PB follows PA without the filter's time constant, and a sink of 15 to 20 uA pulls PA down until a detector on PB finds it near its final value. The bypass opens about 0.55 us after the clamp release, once OUT's rise has passed through the output source into PB and PA has absorbed it.
 
 | Parameter | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|
 | EN to READY | 1.905 | 1.905 | 1.905 | 2.0 | us |
-| OUT error at READY, code 63 | 0.079 | 0.048 | 0.191 | 0.5 | LSB |
-| PB settling after EN | 237 | 212 | 249 | | ns |
-| IBIAS pin current once awake | 5.003 | 4.999 | 5.011 | | uA |
+| OUT error at READY, code 63 | 0.060 | 0.052 | 0.061 | 0.5 | LSB |
+| PB settling after EN | 87 | 112 | 157 | | ns |
+| IBIAS pin current once awake | 5.004 | 5.001 | 5.013 | | uA |
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, PB is pulled to VDD, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. RST_N or EN must be low at power-up, so that the sequencer starts from a known state.
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, PA and PB are pulled to VDD, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. RST_N or EN must be low at power-up, so that the sequencer starts from a known state.
+
+## Layout
+
+The core is drawn by `scripts/layout/divtap_core.py` from the kit's PCells (library SG13_dev) and measures 75192 um2 in its bounding box. The input pair is a two-by-two common-centroid array of 8u/4u units (ABBA over BAAB) with dummies at both ends of each row, in an n-well tied to the common source. The NMOS mirror and its cascodes are interdigitated (ABBA) with dummies. The divider's eight units alternate between the upper and the lower half, with a dummy at each end. PA, the tail, the cascode bias, the output source and the other units on PB sit in one row with one orientation. The NMOS devices are in a substrate-tie ring, and each PMOS group has its own n-well with a tie strip. PB's capacitor has VDD on its bottom plate, and it and the filter's rhigh resistors lie in an n-well on VDD.
+
+Each row of devices has a channel of Metal3 tracks above it, one track a net, and Metal2 straps rise from the devices to their tracks. Metal4 trunks on the left join the channels and carry the port labels. The core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/divtap_core.toml`). The project's rule script finds no LU.b violation (the farthest N+ lies 8.1 um from a tie) and no wide-metal spacing violation (`make rules`).
+
+![The drawn core](plots/core_layout.png)
 
 ## Corner crossings
 
-The shortest benches of each block were also run once at crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, schematic). Every row held. The worst absolute error, 0.213 LSB, is at code 63 at ff, 1.08 V, 100 C.
+The shortest benches were also run once at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, extracted core).
 
-| Crossing | Absolute error (LSB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz (dB) | Error at READY (LSB) | PB settling (ns) |
-|---|---|---|---|---|---|---|
-| ff, 1.08 V, 100 C | 0.213 | 68.8 | 0.54 | 46.1 | 0.213 | 221 |
-| ss, 1.32 V, 0 C | 0.152 | 76.3 | 0.41 | 45.9 | 0.047 | 239 |
-| ss, 1.08 V, 100 C, passives bcs | 0.197 | 67.8 | 0.54 | 46.3 | 0.095 | 232 |
-| ff, 1.32 V, 0 C, passives wcs | 0.108 | 75.8 | 0.40 | 45.0 | 0.079 | 246 |
-| ss, 1.08 V, 0 C, passives bcs | 0.174 | 68.2 | 0.44 | 47.0 | 0.066 | 207 |
+| Crossing | Absolute error (LSB) | Open-loop gain, worse code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz (dB) | Worst PSRR in band (dB) | PB residual (dB) | Error at READY (LSB) | PB settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 100 C | 0.184 | 53.8 (code 63) | 64.4 | 0.71 | 46.1 | 14.5 (code 63) | -30.6 | 0.094 | 148 |
+| ss, 1.32 V, 0 C | 0.093 | 72.0 | 68.8 | 0.53 | 48.8 | 25.3 | -36.6 | 0.051 | 241 |
+| ss, 1.08 V, 100 C, passives bcs | 0.148 | 64.4 | 63.5 | 0.76 | 45.7 | 13.9 (code 63) | -30.0 | 0.054 | 254 |
+| ff, 1.32 V, 0 C, passives wcs | 0.094 | 71.0 | 68.7 | 0.53 | 48.5 | 25.2 | -36.7 | 0.053 | 277 |
+| ss, 1.08 V, 0 C, passives bcs | 0.114 | 71.3 | 60.8 | 0.63 | 47.5 | 20.4 | -33.7 | 0.073 | 89 |
+
+Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. The misses are listed in the signoff pending list.
 
 ## Simulation conditions
 
-Every block is simulated as its schematic on the kit's sg13_lv, rppd and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The operating-point output shows them non-zero for the buffer's pair, cascode, second stage, output source and tail, for a tree gate, the foot switch and a decode PMOS.
+The core is simulated as Magic's extraction of the drawn layout, with wiring capacitance and no wiring resistance. The string, tree and decode are simulated as schematics on the kit's sg13_lv, rppd, rhigh and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas of the schematic devices are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The loop gain is measured by Tian's method with the loop closed at FB.
 
-## Not yet characterised
+## Not met or not characterised
 
-The core layout, the extracted-core figures, the Verilog-A model, and the sequencer's own testbench, reset test and flow are not built yet. The signoff pending list names each of them. Once drawn, the core gets a configuration of kind analog of its own, with the same corners and limits, where DRC and LVS are required and the psrr and stability benches run on the extracted core at every corner.
+- The glitch area is a stretch row and is missed by a plain binary tree (18.3 to 24.7 LSB ns).
+- At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
+- The Verilog-A model, its agreement with the transistors, and the sequencer's testbench, reset test and flow are not built yet. The signoff pending list names each of them.
+- signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
