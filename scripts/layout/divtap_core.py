@@ -33,8 +33,8 @@ def box(name, x1, y1, x2, y2):
     top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 PCELLS = {}
@@ -64,7 +64,7 @@ def um(value):
 
 
 # Connection points
-# Each point is (x, y, net); a Metal2 strap rises from it to the net's track in the channel above.
+# Each point is (x, y, net, strap layer); a strap rises from it to the net's track in the channel above.
 class Row:
     def __init__(self, y):
         self.y = y
@@ -84,9 +84,9 @@ class Row:
 # Transistors
 # Sources and drains alternate along the fingers, the first strip being the source; every
 # gate finger is joined by a poly bar under the active area, contacted left of the device.
-def mos(row, kind, w, l, ng, drain, gate, source, x=None):
+def mos(row, kind, w, l, ng, drain, gate, source):
     cell = pcell(kind, w=um(w), l=um(l), ng=ng)
-    x0 = row.x + DEVICE_GAP if x is None else x
+    x0 = row.x + DEVICE_GAP
     y0 = row.y
     place(cell, x0, y0)
     strips = merged(cell, "Metal1")
@@ -109,11 +109,10 @@ def mos(row, kind, w, l, ng, drain, gate, source, x=None):
     active = merged(cell, "Activ")[0]
     row.x = x0 + active.right
     row.extend(pya.DBox(bar_left, bar_top - 0.5, x0 + active.right, y0 + active.top))
-    return x0
 
 
 def dummy(row, kind, w, l, net):
-    return mos(row, kind, w, l, 1, net, net, net)
+    mos(row, kind, w, l, 1, net, net, net)
 
 
 # Poly resistors
@@ -273,7 +272,7 @@ def divider(row):
 # PB filter and its capacitor, under the current sources
 # PB's end comes first to keep its track short, since every fF from PB to VSS raises its residual.
 # The row sits in a VDD well, so that the resistor bodies couple PB to VDD rather than to VSS.
-def filter(row):
+def pb_filter(row):
     cmim(row, 52.0, "PB", "VDD")
     for upper, lower in [("PB", "NF3"), ("NF3", "NF2"), ("NF2", "NF1"), ("NF1", "PA")]:
         resistor(row, "rhigh", 0.5, 100.0, upper, lower)
@@ -351,7 +350,7 @@ def build():
             (lambda row: pair(row, "ABBA"), lambda row: well(row, "TAIL")),
             (lambda row: pair(row, "BAAB"), lambda row: well(row, "TAIL")),
             (nmos_devices, tie_ring),
-            (filter, lambda row: well(row, "VDD")),
+            (pb_filter, lambda row: well(row, "VDD")),
             (pmos_devices, lambda row: well(row, "VDD")),
             (bypass, lambda row: well(row, "PA"))]
     y = 0.0

@@ -114,7 +114,7 @@ The shortest benches were also run once at the crossings of the ranges that the 
 | ff, 1.32 V, 0 C, passives wcs | 0.094 | 71.0 | 68.7 | 0.53 | 48.5 | 25.2 | -36.7 | 0.053 | 277 |
 | ss, 1.08 V, 0 C, passives bcs | 0.114 | 71.3 | 60.8 | 0.63 | 47.5 | 20.4 | -33.7 | 0.073 | 89 |
 
-Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. The misses are listed in the signoff pending list.
+Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. Three attempts on the output source and the bias units recovered at best 57.0 dB and 17.0 dB, so the misses are listed in the signoff pending list with their figures.
 
 ## Simulation conditions
 
