@@ -43,8 +43,8 @@ def draw(path, shapes, top="top", child_shapes=()):
     return path
 
 
-def run(path, top="top"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top],
+def run(path, top="top", *options):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top, *options],
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -268,8 +268,7 @@ def test_metal_counts(tmp_path, order):
 def test_report_file(tmp_path):
     path = draw(tmp_path / "report.gds", TIE + lines(METAL2, 0.4, 0.23, 2) + [(ACTIV, (22.5, 0, 23.5, 2))])
     report = tmp_path / "violations.txt"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "top", "--report", str(report)],
-                            capture_output=True, text=True)
+    result, _ = run(path, "top", "--report", str(report))
     assert result.returncode == 0, result.stderr
     written = report.read_text().splitlines()
     assert [line.split(":")[0] for line in written] == ["LU.b", "M2.e"]
@@ -330,8 +329,7 @@ def test_no_metal(tmp_path):
 @pytest.mark.parametrize("space, code", [(0.25, 0), (0.23, 3)])
 def test_require_clean(tmp_path, space, code):
     path = draw(tmp_path / "gate.gds", TIE + lines(METAL2, 0.4, space, 2))
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "top", "--require-clean"],
-                            capture_output=True, text=True)
+    result, _ = run(path, "top", "--require-clean")
     print(result.stderr, end="")
     assert result.returncode == code
     assert "wide_metal_violations = " in result.stdout
