@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq layout test chain signoff crossings offset300 psrr-extra blocks rules plots clean
+.PHONY: all deps seq model layout test chain signoff crossings offset300 psrr-extra blocks rules plots clean
 
-all: seq layout
+all: seq model layout
 
 # Python packages that the measurements and tests import
 deps:
@@ -17,6 +17,13 @@ seq: build/seq/divtap_seq.vvp
 build/seq/divtap_seq.vvp: rtl/divtap_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Verilog-A model of the analog top
+model: build/model/divtap.osdi
+
+build/model/divtap.osdi: model/divtap.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Core layout from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
