@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves: error against code and PSRR against frequency at each corner."""
+"""Datasheet curves from the sign-off benches."""
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_0C", "ff_1p32V_100C"]
 OUT = ROOT / "doc" / "plots"
+STEP_TIME = 1e-6
 
 
 def read_table(path, columns):
@@ -23,6 +24,14 @@ def read_table(path, columns):
             rows.append([float(value) for value in fields[1:]])
     if not rows:
         raise ValueError(f"{path}: no data rows")
+    return list(zip(*rows))
+
+
+def read_columns(path, columns):
+    """Read a wrdata file with one time column."""
+    rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != columns for row in rows):
+        raise ValueError(f"{path}: expected {columns} columns on every line")
     return list(zip(*rows))
 
 
@@ -68,6 +77,38 @@ def main():
     figure.tight_layout()
     figure.savefig(OUT / "psrr.png")
     print("wrote psrr.png")
+
+    # Plot the code 0 to 63 step
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        time, out = read_columns(run_bench("settling", corner) / "settle_waveform.txt", 2)
+        axes.plot([(t - STEP_TIME) * 1e6 for t in time], out, label=corner)
+    axes.set_xlim(-0.1, 1.5)
+    axes.set_xlabel("time after the code step (us)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title("divtap code 0 to 63 step into 2 pF, extracted core")
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "step.png")
+    print("wrote step.png")
+
+    # Plot the wake at the typical corner
+    time, enable, out, ready, bias = read_columns(run_bench("wake", "tt_1p20V_25C") / "wake_waveform.txt", 5)
+    microseconds = [t * 1e6 for t in time]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(microseconds, enable, label="EN")
+    axes.plot(microseconds, ready, label="READY")
+    axes.plot(microseconds, out, label="OUT, code 63")
+    axes.plot(microseconds, bias, label="PB")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_title("divtap wake at tt_1p20V_25C, extracted core")
+    axes.legend(fontsize=8, loc="center right")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "wake.png")
+    print("wrote wake.png")
     return 0
 
 

@@ -318,3 +318,24 @@ def test_vddq_droop_known(tmp_path):
 
 def test_vddq_missing_fails(tmp_path):
     assert_refused(*simulate("glitch_missing_vddq.sp", tmp_path), ("vddq_droop_mv",))
+
+
+# Output noise
+
+NOISE_FIGURES = ("noise_uv", "noise_10k_nv", "noise_code63_uv", "noise_10k_code63_nv")
+
+
+def test_noise_resistor_known(tmp_path):
+    # Thermal noise of R with C at 27 C: density sqrt(4kTR), and the integral of a one-pole spectrum
+    code, printed = simulate("noise_resistor.sp", tmp_path)
+    assert code == 0
+    four_kt = 4 * 1.380649e-23 * 300.15
+    for name, resistance in (("", 10e3), ("_code63", 40e3)):
+        pole = 1 / (2 * math.pi * resistance * 1e-12)
+        band = pole * (math.atan(1e8 / pole) - math.atan(100 / pole))
+        assert figure(printed, f"noise_10k{name}_nv") == pytest.approx(math.sqrt(four_kt * resistance) * 1e9, rel=0.01)
+        assert figure(printed, f"noise{name}_uv") == pytest.approx(math.sqrt(four_kt * resistance * band) * 1e6, rel=0.01)
+
+
+def test_noise_missing_output_fails(tmp_path):
+    assert_refused(*simulate("noise_missing_out.sp", tmp_path), NOISE_FIGURES)

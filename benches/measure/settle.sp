@@ -9,6 +9,10 @@ let start_time = step_time - 10e-9
 let stop_time = step_time + 3e-6
 tran 1n $&stop_time 0 2n
 
+* Keep the step for the datasheet plot
+set wr_singlescale
+wrdata settle_waveform.txt v(out)
+
 * Find the settling time
 let lsb = (@vrefh[dc] - @vrefl[dc]) / 32
 meas tran out_start find v(out) at=$&start_time

@@ -6,6 +6,10 @@
 .control
 save v(out) v(ready) v(en) v(pb) i(vibias)
 tran 1n 2.6u 0 2n
+
+* Keep the wake for the datasheet plot
+set wr_singlescale
+wrdata wake_waveform.txt v(en) v(out) v(ready) v(pb)
 let lsb = (@vrefh[dc] - @vrefl[dc]) / 32
 let half = @vdd[dc] / 2
 

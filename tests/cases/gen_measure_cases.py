@@ -195,6 +195,17 @@ def glitch_deck(title, vddq=True):
         f"rvddq {node} 0 1k"])
 
 
+def noise_deck(title, out=True):
+    """A resistor and 1 pF at OUT, 10 kohm at code 32 and 40 kohm at code 63."""
+    node = "out" if out else "other"
+    return deck("noise", title, [
+        ".param code=32",
+        "vdd vdd 0 1.2", "rvdd vdd 0 1k", "",
+        "* Set the resistor by the code",
+        f"rnoise {node} 0 {{10k * (1 + 3 * (code - 32) / 31)}} noisy=1",
+        f"cnoise {node} 0 1p"])
+
+
 def cases():
     return {
         "chain_first_worst.sp": chain_deck("the first code has the largest error", [0.3, -0.1, 0.05, 0.1], 0.02),
@@ -225,6 +236,8 @@ def cases():
         "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on a 50 ns time constant"),
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
+        "noise_resistor.sp": noise_deck("thermal noise of 10 and 40 kohm with 1 pF"),
+        "noise_missing_out.sp": noise_deck("no node named out", out=False),
     }
 
 
