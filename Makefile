@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq model layout test chain signoff crossings offset300 psrr-extra blocks rules plots clean
+.PHONY: all deps seq model layout flow test chain signoff crossings offset300 psrr-extra blocks rules plots clean
 
 all: seq model layout
 
@@ -32,6 +32,10 @@ layout: build/gds/divtap_core.gds
 build/gds/divtap_core.gds: scripts/layout/divtap_core.py
 	mkdir -p $(@D)
 	$(KLAYOUT) -rd out=$@ -r $<
+
+# Sequencer through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) scripts/flow/seq_flow.py
 
 # Unit tests of the measurement code
 test: deps seq
