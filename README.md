@@ -38,7 +38,9 @@ Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run
 | Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
 | Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
 | Model against the transistors | within 0.25 LSB | | | not built |
-| Sequencer testbench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | | not built |
+| Sequencer testbench and reset test | 0 failures, 0 unknowns | | | not built |
+| Sequencer routed through the kit's OpenROAD flow | 0 violations | 0 | | met, routed block |
+| Sequencer slack with a 5% derate, slow and fast corners | at least 0 ns | 0.129 ns | fast | met, routed block |
 
 The configuration adds rows of the project's own from the design review, all met on the extracted core at every corner:
 
@@ -57,6 +59,8 @@ The configuration adds rows of the project's own from the design review, all met
 
 The active, power-down and offset rows are also run at every corner. The core's own configuration (kind analog) passes DRC and LVS, and the core alone, with SEL fed through an rppd that stands in for the tree, has a phase margin of 60.0 degrees at ff. The project's rule script finds no LU.b or wide-metal violation on the core (`make rules`).
 
+The sequencer's routing and slack rows come from `signoff sim signoff/divtap.toml seq_flow`, which runs `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
+
 The glitch row is a stretch row. A plain binary tree dumps the charge of its inner nodes on the output when the path changes, and no attempt has been spent on it.
 
 ## Sign-off
@@ -67,12 +71,13 @@ signoff refuses the project's rule script as a command bench, because the script
 
 ## Getting started
 
-These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core from the kit's PCells into `build/gds/divtap_core.gds` (`scripts/layout/divtap_core.py`) |
 | `make chain` | runs the whole chain (wake, code steps, power-down, with the sequencer in Icarus) at the typical corner and prints its results |
+| `make flow` | takes the sequencer through the OpenROAD flow into `build/flow/` and prints its routing violations and its worst slack at the slow and fast corners |
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (`build/gds/divtap_core.gds`) and prints each violation with its place in um |
