@@ -27,3 +27,8 @@ def test_step_drive_is_current():
 @pytest.mark.parametrize("name, text", sorted(load(ROOT / "tests" / "cases" / "gen_measure_cases.py").cases().items()))
 def test_measure_case_is_current(name, text):
     assert (ROOT / "tests" / "cases" / name).read_text() == text
+
+
+@pytest.mark.parametrize("name, text", sorted(load(ROOT / "tests" / "cases" / "gen_seq_cases.py").cases().items()))
+def test_seq_case_is_current(name, text):
+    assert (ROOT / "tests" / "cases" / name).read_text() == text
