@@ -42,7 +42,7 @@ chain: deps seq layout
 	signoff sim signoff/divtap.toml chain --corner tt_1p20V_25C
 
 # Every configuration, whole, then what is still open
-signoff: deps seq layout
+signoff: deps seq model layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
