@@ -19,7 +19,7 @@ The divtap datasheet gives the ports, the operating conditions and the curves.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. No figure comes from a model. The worst of the three corners is given.
+Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. No analog figure comes from a model. The worst of the three corners is given. The two sequencer rows come from `signoff sim` of their own benches, which have no corner. The testbench runs the sequencer in Icarus around the Verilog-A model of the analog top, and the reset test runs it in Icarus alone.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -38,7 +38,9 @@ Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run
 | Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
 | Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
 | Model against the transistors | within 0.25 LSB | | | not built |
-| Sequencer testbench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | | not built |
+| Sequencer testbench around the model | 0 failures | 0 failures | tt | met with the model's default parameters, model and Icarus |
+| Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
+| Sequencer routing and slack | 0 violations, no negative slack | | | not built |
 
 The configuration adds rows of the project's own from the design review, all met on the extracted core at every corner:
 
@@ -91,6 +93,7 @@ Longer runs stay outside CI, and their results are recorded in the datasheet: `m
 | `rtl/` | `divtap_seq.sv`, the wake sequencer |
 | `benches/` | one ngspice deck a row of the specification, and the shared bench sources in `benches/include/` |
 | `benches/blocks/` | block-level checking decks for the string, tree, decode, device Early voltage and the bench bias sink (plain ngspice, `make blocks`, outside CI) |
+| `benches/seq/` | the sequencer's testbench around the Verilog-A model (a Python runner, its deck and its checks) and its reset test in Icarus |
 | `benches/measure/` | the measurement code shared by the benches and their unit tests |
 | `benches/crossings/` | the corner crossings run outside CI (`make crossings`) |
 | `benches/psrr_extra/` | the PSRR benches with 5 pF on the pin and with split supplies, outside CI (`make psrr-extra`) |

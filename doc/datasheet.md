@@ -124,5 +124,5 @@ The core is simulated as Magic's extraction of the drawn layout, with wiring cap
 
 - The glitch area is a stretch row and is missed by a plain binary tree (18.3 to 24.7 LSB ns).
 - At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
-- The Verilog-A model, its agreement with the transistors, and the sequencer's testbench, reset test and flow are not built yet. The signoff pending list names each of them.
+- The Verilog-A model's agreement with the transistors and the sequencer's flow are not built yet. The signoff pending list names each of them.
 - signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
