@@ -12,8 +12,9 @@ module divtap(VDD, VSS, VREFH, VREFL, IBIAS, CODE0, CODE1, CODE2, CODE3, CODE4, 
   parameter real gain_error = 0 from (-0.5:0.5);
   parameter real vos = 0;
 
-  // Response: first order with slew limits
-  parameter real tau = 50n from (0:inf);
+  // Response: first order with a time constant and a slew limit for each direction
+  parameter real tau_rise = 50n from (0:inf);
+  parameter real tau_fall = 50n from (0:inf);
   parameter real slew_rise = 2.5e6 from (0:inf);
   parameter real slew_fall = 2.5e6 from (0:inf);
   parameter real tau_clamp = 1n from (0:inf);
@@ -39,7 +40,7 @@ module divtap(VDD, VSS, VREFH, VREFL, IBIAS, CODE0, CODE1, CODE2, CODE3, CODE4, 
   parameter real inl56 = 0, inl57 = 0, inl58 = 0, inl59 = 0, inl60 = 0, inl61 = 0, inl62 = 0, inl63 = 0;
 
   integer code;
-  real half, enable, clamped, lsb, inl, tap, target, rate, vsg;
+  real half, enable, clamped, lsb, inl, tap, target, error, rate, vsg;
 
   analog begin
     half = V(VDD, VSS) / 2;
@@ -83,7 +84,11 @@ module divtap(VDD, VSS, VREFH, VREFL, IBIAS, CODE0, CODE1, CODE2, CODE3, CODE4, 
     target = 2 * (1 + gain_error) * (tap + vos);
 
     // Settle toward the target, or follow OUT while the clamp holds it
-    rate = min(max((target - V(settled, VSS)) / tau, -slew_fall), slew_rise);
+    error = target - V(settled, VSS);
+    if (error > 0)
+      rate = min(error / tau_rise, slew_rise);
+    else
+      rate = max(error / tau_fall, -slew_fall);
     rate = (1 - clamped) * rate + clamped * (V(OUT, VSS) - V(settled, VSS)) / tau_clamp;
     I(settled, VSS) <+ 1p * (ddt(V(settled, VSS)) - rate);
 
