@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq model layout test chain signoff crossings offset300 psrr-extra blocks rules plots clean
+.PHONY: all deps seq model model-cards model-records layout test chain signoff crossings offset300 psrr-extra blocks rules plots clean
 
 all: seq model layout
 
@@ -24,6 +24,24 @@ model: build/model/divtap.osdi
 build/model/divtap.osdi: model/divtap.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# Model cards of the three corners, fitted by the model bench
+# A card is copied only from a run whose model agrees with the transistors.
+CORNERS := tt_1p20V_25C ss_1p08V_0C ff_1p32V_100C
+model-cards: deps seq layout
+	@mkdir -p build/model_cards model/cards
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/divtap.toml model --corner $$corner --out build/model_cards/$$corner \
+	    > build/model_cards/$$corner.log 2>&1; grep '^row' build/model_cards/$$corner.log; \
+	  grep -q '^row model_agreement, met' build/model_cards/$$corner.log || exit 1; \
+	  cp build/model_cards/$$corner/spec/model/$$corner/divtap_card.mod model/cards/$$corner.mod || exit 1; \
+	  echo "wrote model/cards/$$corner.mod"; done
+
+# Settling of every code step and the absolute error over 300 mismatch samples by the model, outside CI
+model-records: model-cards
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) benches/model/records.py build/model_cards/$$corner/spec/model/$$corner \
+	    build/model_records/$$corner --jobs $(JOBS) || exit 1; done
 
 # Core layout from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -60,7 +78,6 @@ offset300: deps seq layout
 	signoff sim signoff/divtap.toml offset --corner $(CORNER) --samples 300 -j $(JOBS) --out build/offset300/$(CORNER)
 
 # PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart, outside CI
-CORNERS := tt_1p20V_25C ss_1p08V_0C ff_1p32V_100C
 psrr-extra: deps seq layout
 	@for corner in $(CORNERS); do for bench in psrr_pin5p psrr_core psrr_decode; do \
 	  signoff sim benches/psrr_extra/divtap_psrr_extra.toml $$bench --corner $$corner \

@@ -199,6 +199,14 @@ def test_worst_difference_in_both_orders(transistors, model, worst, code):
     assert fit.worst_difference(transistors[::-1], model[::-1]) == (pytest.approx(worst), 3 - code)
 
 
+def test_printed_worst_to_six_digits():
+    errors = np.array([0.1, -4.8846832249, 4.8357671511])
+    fit.check_printed_worst(errors, 4.88468)
+    for printed in (4.8357671511, 4.9, 0.1):
+        with pytest.raises(fit.SimulationError):
+            fit.check_printed_worst(errors, printed)
+
+
 def test_worst_difference_refuses_unequal_codes():
     with pytest.raises(fit.SimulationError):
         fit.worst_difference(np.zeros(64), np.zeros(63))

@@ -208,6 +208,13 @@ def worst_difference(transistors, model):
     return float(difference[code]), code
 
 
+def check_printed_worst(errors, printed):
+    """Refuse a table whose worst magnitude is not the printed one, to the six digits that ngspice echoes."""
+    worst = float(np.max(np.abs(errors)))
+    if abs(worst - printed) > 1e-5 * max(1.0, abs(printed)):
+        raise SimulationError(f"the table's worst code is {worst:.6g}, the printed one {printed:.6g}")
+
+
 def worst_magnitude(errors):
     """Worst code of |error|, and that code."""
     errors = np.asarray(errors, dtype=float)

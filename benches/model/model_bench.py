@@ -158,9 +158,7 @@ def write_card(bench, values):
 def transfer_errors(bench, name, card=None):
     printed = bench.run(name, bench.bench_deck("transfer", card))
     errors = fit.indexed_vector((bench.folder / name / "transfer_errors.txt").read_text(), 64)
-    worst = fit.figure(printed, "abs_error_lsb")
-    if abs(worst - np.max(np.abs(errors))) > 1e-6:
-        raise fit.SimulationError(f"{name}: the error table does not give the printed worst code")
+    fit.check_printed_worst(errors, fit.figure(printed, "abs_error_lsb"))
     return errors
 
 
