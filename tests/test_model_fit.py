@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 import fit  # noqa: E402
 import model_bench  # noqa: E402
+import records  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
 LSB = 0.3 / 32
@@ -241,6 +242,47 @@ def test_model_deck_replaces_the_transistors(tmp_path):
 def test_bench_refuses_an_incomplete_environment(tmp_path):
     with pytest.raises(SystemExit):
         model_bench.Bench({"SIGNOFF_DIR": str(tmp_path)})
+
+
+# Records
+
+HEADER = """* ss_1p08V_0C
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1 method=gear reltol=1e-4
+.param vrefl=0.15
+.param vrefh=0.45
+"""
+
+
+def test_mismatch_header_known():
+    header = records.mismatch_header(HEADER, 17)
+    for library in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch"):
+        assert f" {library}\n" in header
+    assert header.count("mos_ss_mismatch") == 2
+    assert " hbt_wcs\n" in header and " dio_ss\n" in header
+    assert ".option seed=17 method=gear" in header
+    assert records.header_parameter(header, "vrefh") == 0.45
+
+
+@pytest.mark.parametrize("broken", [HEADER.replace(" res_wcs", " res_odd_name x"), HEADER.replace("seed=1 ", "")])
+def test_mismatch_header_refuses_an_unknown_header(broken):
+    with pytest.raises(fit.SimulationError):
+        records.mismatch_header(broken, 3)
+
+
+def test_card_round_trip(tmp_path):
+    card = {"gain_error": -4.1e-4, "vos": 1.56e-4, **{f"inl{code}": 0.01 * code for code in range(64)}}
+    (tmp_path / "card.mod").write_text("* generated\n" + records.card_text(card, "divtap_card"))
+    assert records.read_card(tmp_path / "card.mod") == pytest.approx(card, rel=1e-5)
+    del card["inl40"]
+    (tmp_path / "card.mod").write_text(records.card_text(card, "divtap_card"))
+    with pytest.raises(fit.SimulationError, match="inl40"):
+        records.read_card(tmp_path / "card.mod")
 
 
 # The model itself

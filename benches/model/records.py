@@ -86,14 +86,20 @@ def step_matrix(source, out, spice_init, lsb, jobs):
 
 # Absolute error with string and offset mismatch
 
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch libraries and the given seed."""
+    header, libraries = MISMATCH_LIBS.subn(r"\1_mismatch", header)
+    header, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", header)
+    if libraries != 4 or seeds != 1:
+        raise fit.SimulationError("the header lacks the MOS, resistor and capacitor libraries or the seed")
+    return header
+
+
 def mismatch_sample(source, out, spice_init, seed, taps, path_resistance):
     """Tap voltages, reference pins and the buffer line of one sample; seed 0 is the nominal run."""
     header = (source / "header.spice").read_text()
     if seed:
-        header = MISMATCH_LIBS.sub(r"\1_mismatch", header)
-        header = re.sub(r"seed=\d+", f"seed={seed}", header)
-        if header.count("_mismatch") < 3:
-            raise fit.SimulationError("the header has no MOS, resistor and capacitor libraries to draw from")
+        header = mismatch_header(header, seed)
     folder = out / f"sample_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)

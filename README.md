@@ -19,7 +19,7 @@ The divtap datasheet gives the ports, the operating conditions and the curves.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. No figure comes from a model. The worst of the three corners is given.
+Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. The model rows are the exception. They come from the model bench at each corner (`make model-cards`), which fits the Verilog-A model from block runs and runs it beside the transistors, and no other figure comes from a model. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run
 | OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met, extracted core |
 | Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
 | Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
-| Model against the transistors | within 0.25 LSB | | | not built |
+| Model against the transistors, worst code | within 0.25 LSB | 0.0073 LSB | ff | met, extracted core against the model |
 | Sequencer testbench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | | not built |
 
 The configuration adds rows of the project's own from the design review, all met on the extracted core at every corner:
@@ -54,6 +54,8 @@ The configuration adds rows of the project's own from the design review, all met
 | Absolute error with margin | at most 0.3 LSB | 0.189 LSB | ff |
 | Offset, 30 samples, with margin | within 2.3 mV | 1.96 mV | ss |
 | Decode power-down current | at most 80 nA | 40.9 nA | ff |
+
+Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.186 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.047 us of the transistors' (ss, 0.665 us against 0.712 us) against a limit of 0.1 us.
 
 The active, power-down and offset rows are also run at every corner. The core's own configuration (kind analog) passes DRC and LVS, and the core alone, with SEL fed through an rppd that stands in for the tree, has a phase margin of 60.0 degrees at ff. The project's rule script finds no LU.b or wide-metal violation on the core (`make rules`).
 
@@ -77,7 +79,7 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (`build/gds/divtap_core.gds`) and prints each violation with its place in um |
 
-Longer runs stay outside CI, and their results are recorded in the datasheet: `make crossings` (corner crossings), `make offset300 CORNER=...` (300 mismatch samples at one corner), `make psrr-extra` (PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart), `make blocks` (block checking decks) and `make plots` (the datasheet curves and the layout picture).
+Longer runs stay outside CI, and their results are recorded in the datasheet: `make model-cards` (the model fitted at the three corners into `model/cards/`), `make model-records` (every code step and the absolute error over 300 mismatch samples, by the model), `make crossings` (corner crossings), `make offset300 CORNER=...` (300 mismatch samples at one corner), `make psrr-extra` (PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart), `make blocks` (block checking decks) and `make plots` (the datasheet curves and the layout picture).
 
 `.ci/run` installs the packages it uses, builds the sequencer and the layout, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
@@ -89,8 +91,10 @@ Longer runs stay outside CI, and their results are recorded in the datasheet: `m
 | `scripts/layout/` | the core's layout script and the script that draws its picture |
 | `scripts/` | the rule script (`rules.py`) and the datasheet plots |
 | `rtl/` | `divtap_seq.sv`, the wake sequencer |
+| `model/` | `divtap.va`, the Verilog-A model of the analog top, and its fitted cards, one a corner, in `cards/` |
 | `benches/` | one ngspice deck a row of the specification, and the shared bench sources in `benches/include/` |
 | `benches/blocks/` | block-level checking decks for the string, tree, decode, device Early voltage and the bench bias sink (plain ngspice, `make blocks`, outside CI) |
+| `benches/model/` | the model bench (`model_bench.py`), its fit code (`fit.py`) and block decks, and the model records (`records.py`) |
 | `benches/measure/` | the measurement code shared by the benches and their unit tests |
 | `benches/crossings/` | the corner crossings run outside CI (`make crossings`) |
 | `benches/psrr_extra/` | the PSRR benches with 5 pF on the pin and with split supplies, outside CI (`make psrr-extra`) |
