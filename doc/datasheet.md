@@ -6,7 +6,7 @@ divtap is a 6-bit buffered resistor-string DAC for IHP SG13G2 on sg13_lv devices
 
 so with VREFL = 0.15 V and VREFH = 0.45 V, code 0 gives 0.300 V and code 63 gives 0.890625 V.
 
-All figures in this datasheet come from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25, unless a section names another run. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with the wiring capacitance that Magic extracts. The string, tree and decode are simulated as schematics with estimated wire loads. No figure comes from a model.
+All figures in this datasheet come from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25, unless a section names another run. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with the wiring capacitance that Magic extracts. The string, tree and decode are simulated as schematics with estimated wire loads. Only the section on the behavioural model gives figures of the model, and it names its runs.
 
 ## Ports
 
@@ -116,6 +116,57 @@ The shortest benches were also run once at the crossings of the ranges that the 
 
 Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. Three attempts on the output source and the bias units recovered at best 57.0 dB and 17.0 dB, so the misses are listed in the signoff pending list with their figures.
 
+## Behavioural model
+
+`model/divtap.va` is a Verilog-A model of the analog top for OpenVAF, with the ports of the subcircuit `divtap`. It gives
+
+    OUT = 2 (1 + gain_error) (VREFL + (k + inl_k) (VREFH - VREFL) / 64 + vos)
+
+at the pins, where inl_k is the error of tap k in LSB. OUT moves toward this value at first order, with a time constant and a slew limit for each direction, and the clamp holds it at VSS in power-down. The model also draws the string current through r_string, sources the IBIAS pin through a square-law PMOS diode, and draws the supply current of the active or power-down state. It has no events.
+
+You load the compiled model with `pre_osdi build/model/divtap.osdi` (`make model`), include the card of your corner from `model/cards/`, and instantiate it with an N line:
+
+    ndut vdd vss vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap_card
+
+The model bench fits each card at its corner (`make model-cards`, 2026-12-25, extracted core). It reads the 64 taps at SEL from the string, tree and decode, and the tree's path resistance at codes 0 and 63. It fits the buffer's gain error and offset as a least-squares line through five SEL levels on the core alone. It takes the slew rates from the 20 to 80% slope of a step between the end taps, and fits each time constant so that the model settles its edge within 0.5 LSB when the core does. Each edge drives SEL through the path resistance of the tap it ends on, since the input pair's kick returns through that path while the amplifier slews.
+
+| Parameter | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| gain_error | -0.041 | -0.037 | -0.160 | % |
+| vos | 0.156 | 0.151 | 0.610 | mV |
+| Worst residual of the buffer's line | 0.003 | 0.003 | 0.007 | LSB |
+| tau_rise / tau_fall | 58 / 89 | 107 / 49 | 114 / 116 | ns |
+| slew_rise / slew_fall | 1.63 / 1.58 | 1.50 / 1.47 | 1.72 / 1.62 | V/us |
+| r_string | 102.2 | 111.9 | 92.8 | kohm |
+| i_active / i_pd | 62.5 uA / 4.1 nA | 61.8 uA / 0.4 nA | 63.2 uA / 125 nA | |
+
+The bench then runs the transfer and settling benches of the specification twice, once on the whole chain of transistors and once with the model in its place.
+
+| Figure | tt | ss | ff | Limit | Unit |
+|---|---|---|---|---|---|
+| Model less transistors, worst of 64 codes | 0.0033 | 0.0028 | 0.0073 | 0.25 | LSB |
+| Model's absolute error, worst of 64 codes | 0.100 | 0.098 | 0.186 | 0.3 (project) | LSB |
+| Code 0 to 63 settling, transistors | 0.472 | 0.712 | 0.660 | | us |
+| Code 0 to 63 settling, model | 0.478 | 0.665 | 0.653 | | us |
+| Model less transistors, settling | +0.006 | -0.047 | -0.007 | within 0.1 (project) | us |
+
+The model settles 0.047 us early at ss, because the core's step does not see the decode's delay and the tree's slower ramp of SEL.
+
+Two records too long for CI use the model (`make model-records`, 2026-12-25, extracted core, outside CI). The first settles every step from one code to another, 4032 in all, with the model of each corner. The second draws 300 fixed-seed mismatch samples of the string, tree, decode and core at each corner, one operating point each, and moves the card's tap errors, gain error and offset by each sample's change from the nominal run. The model then gives all 64 codes of each sample.
+
+| Record | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Worst settling over every code step | 0.585 (63 to 0) | 0.665 (0 to 63) | 0.678 (63 to 0) | us |
+| Mean settling over every code step | 0.280 | 0.302 | 0.405 | us |
+| Worst absolute error of a sample, mean over 300 samples | 0.185 | 0.183 | 0.240 | LSB |
+| Same, sigma | 0.080 | 0.081 | 0.084 | LSB |
+| Same, worst sample | 0.566 | 0.572 | 0.622 | LSB |
+| Samples within 0.4 LSB | 98 | 98 | 94 | % |
+| Samples within 1 LSB | 100 | 100 | 100 | % |
+| Offset sigma of the samples | 0.585 | 0.594 | 0.553 | mV |
+
+The offset sigma agrees with the offset bench's 300-sample runs (0.60, 0.61 and 0.56 mV). The specification holds the absolute error to 0.4 LSB with nominal devices, and the 1 LSB of the opening paragraph holds in every sample.
+
 ## Simulation conditions
 
 The core is simulated as Magic's extraction of the drawn layout, with wiring capacitance and no wiring resistance. The string, tree and decode are simulated as schematics on the kit's sg13_lv, rppd, rhigh and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas of the schematic devices are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The loop gain is measured by Tian's method with the loop closed at FB.
@@ -124,5 +175,6 @@ The core is simulated as Magic's extraction of the drawn layout, with wiring cap
 
 - The glitch area is a stretch row and is missed by a plain binary tree (18.3 to 24.7 LSB ns).
 - At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
-- The Verilog-A model, its agreement with the transistors, and the sequencer's testbench, reset test and flow are not built yet. The signoff pending list names each of them.
+- The sequencer's testbench, reset test and flow are not built yet. The signoff pending list names each of them.
+- The model's mismatch record reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
 - signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
