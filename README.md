@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run
 | Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
 | Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
 | Model against the transistors, worst code | within 0.25 LSB | 0.0073 LSB | ff | met, extracted core against the model |
-| Sequencer testbench around the model | 0 failures | 0 failures | tt | met with the model's default parameters, model and Icarus |
+| Sequencer testbench around the model | 0 failures | 0 failures | tt | met, model (typical card) and Icarus |
 | Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
 | Sequencer routed through the kit's OpenROAD flow | 0 violations | 0 | | met, routed block |
 | Sequencer slack with a 5% derate, slow and fast corners | at least 0 ns | 0.129 ns | fast | met, routed block |
