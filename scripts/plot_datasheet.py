@@ -2,6 +2,7 @@
 """Datasheet curves from the sign-off benches."""
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -11,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_0C", "ff_1p32V_100C"]
+COLOURS = {"tt_1p20V_25C": "tab:blue", "ss_1p08V_0C": "tab:orange", "ff_1p32V_100C": "tab:green"}
 OUT = ROOT / "doc" / "plots"
 STEP_TIME = 1e-6
 
@@ -28,8 +30,9 @@ def read_table(path, columns):
 
 
 def read_columns(path, columns):
-    """Read a wrdata file with one time column."""
-    rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    """Read a table of numbers in columns, skipping blank and comment lines."""
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = [[float(value) for value in line.split()] for line in lines]
     if not rows or any(len(row) != columns for row in rows):
         raise ValueError(f"{path}: expected {columns} columns on every line")
     return list(zip(*rows))
@@ -41,61 +44,66 @@ def run_bench(bench, corner):
     print(f"running {bench} at {corner}", flush=True)
     subprocess.run(["signoff", "sim", "signoff/divtap.toml", bench, "--corner", corner, "--out", str(out)],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    print(f"finished {bench} at {corner}", flush=True)
     return out / "spec" / bench / corner
+
+
+def finish(figure, axes, name, title):
+    axes.set_title(title)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    plt.close(figure)
+    print(f"wrote {name}")
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # Plot the error of every code
+    # Run the model bench, which also runs the transistors, with the psrr and wake benches beside it
+    runs = [("model", corner) for corner in CORNERS] + [("psrr", corner) for corner in CORNERS]
+    runs.append(("wake", "tt_1p20V_25C"))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        folders = dict(zip(runs, pool.map(lambda run: run_bench(*run), runs)))
+
+    # Plot the error of every code, transistors and model
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        (errors,) = read_table(run_bench("transfer", corner) / "transfer_errors.txt", 1)
-        axes.plot(range(len(errors)), errors, marker=".", label=corner)
-    axes.axhline(0.4, color="gray", linestyle="--")
-    axes.axhline(-0.4, color="gray", linestyle="--")
+        codes, transistors, model = read_columns(folders["model", corner] / "transfer_compared.txt", 3)
+        axes.plot(codes, transistors, marker=".", color=COLOURS[corner], label=f"{corner}, extracted core")
+        axes.plot(codes, model, linestyle="--", color=COLOURS[corner], label=f"{corner}, model")
+    axes.axhline(0.4, color="gray", linestyle=":")
+    axes.axhline(-0.4, color="gray", linestyle=":")
     axes.set_xlabel("code")
     axes.set_ylabel("absolute error (LSB)")
-    axes.set_title("divtap absolute error, extracted core")
-    axes.legend(fontsize=8)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "transfer_error.png")
-    print("wrote transfer_error.png")
+    finish(figure, axes, "transfer_error.png", "divtap absolute error")
 
     # Plot PSRR against frequency
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        frequency, psrr = read_table(run_bench("psrr", corner) / "psrr_code32.txt", 2)
-        axes.semilogx(frequency, psrr, label=corner)
-    axes.axhline(40, color="gray", linestyle="--")
+        frequency, psrr = read_table(folders["psrr", corner] / "psrr_code32.txt", 2)
+        axes.semilogx(frequency, psrr, color=COLOURS[corner], label=corner)
+    axes.axhline(40, color="gray", linestyle=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title("divtap PSRR from VDD at code 32, extracted core")
-    axes.legend(fontsize=8)
-    axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "psrr.png")
-    print("wrote psrr.png")
+    finish(figure, axes, "psrr.png", "divtap PSRR from VDD at code 32, extracted core")
 
-    # Plot the code 0 to 63 step
+    # Plot the code 0 to 63 step, transistors and model
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        time, out = read_columns(run_bench("settling", corner) / "settle_waveform.txt", 2)
-        axes.plot([(t - STEP_TIME) * 1e6 for t in time], out, label=corner)
-    axes.set_xlim(-0.1, 1.5)
+        for run, style, source in (("chain_settling", "-", "extracted core"), ("model_settling", "--", "model")):
+            time, out = read_columns(folders["model", corner] / run / "settle_waveform.txt", 2)
+            axes.plot([(moment - STEP_TIME) * 1e6 for moment in time], out, linestyle=style,
+                      color=COLOURS[corner], label=f"{corner}, {source}")
+    axes.set_xlim(-0.1, 1.2)
     axes.set_xlabel("time after the code step (us)")
     axes.set_ylabel("OUT (V)")
-    axes.set_title("divtap code 0 to 63 step into 2 pF, extracted core")
-    axes.legend(fontsize=8)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "step.png")
-    print("wrote step.png")
+    finish(figure, axes, "step.png", "divtap code 0 to 63 step into 2 pF")
 
     # Plot the wake at the typical corner
-    time, enable, out, ready, bias = read_columns(run_bench("wake", "tt_1p20V_25C") / "wake_waveform.txt", 5)
-    microseconds = [t * 1e6 for t in time]
+    time, enable, out, ready, bias = read_columns(folders["wake", "tt_1p20V_25C"] / "wake_waveform.txt", 5)
+    microseconds = [moment * 1e6 for moment in time]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(microseconds, enable, label="EN")
     axes.plot(microseconds, ready, label="READY")
@@ -103,12 +111,7 @@ def main():
     axes.plot(microseconds, bias, label="PB")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("divtap wake at tt_1p20V_25C, extracted core")
-    axes.legend(fontsize=8, loc="center right")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "wake.png")
-    print("wrote wake.png")
+    finish(figure, axes, "wake.png", "divtap wake at tt_1p20V_25C, extracted core")
     return 0
 
 

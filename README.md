@@ -15,11 +15,11 @@ Every PMOS current source takes its gate from the bias line PB, which is tied to
  CLK, EN, RST_N ── divtap_seq ─────────────────────────┘ ── READY
 ```
 
-The divtap datasheet gives the ports, the operating conditions and the curves.
+The divtap datasheet is the user guide: ports, operating conditions, the figures at each corner, the wake and power-down timing, how to use the Verilog-A model, the layout, and what is not met.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. The model rows are the exception. They come from the model bench at each corner (`make model-cards`), which fits the Verilog-A model from block runs and runs it beside the transistors, and no other figure comes from a model. The worst of the three corners is given. The sequencer rows come from `signoff sim` of their own benches, which have no corner.
+Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. The model row comes from the model bench at each corner, which fits the Verilog-A model from block runs and runs it and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run
 | OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met, extracted core |
 | Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
 | Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
-| Model against the transistors, worst code | within 0.25 LSB | 0.0073 LSB | ff | met, extracted core against the model |
+| Model against the transistors, worst code | within 0.25 LSB | 0.0073 LSB | ff | met, model against the extracted core |
 | Sequencer testbench around the model | 0 failures | 0 failures | tt | met, model (typical card) and Icarus |
 | Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
 | Sequencer routed through the kit's OpenROAD flow | 0 violations | 0 | | met, routed block |
@@ -57,27 +57,38 @@ The configuration adds rows of the project's own from the design review, all met
 | Absolute error with margin | at most 0.3 LSB | 0.189 LSB | ff |
 | Offset, 30 samples, with margin | within 2.3 mV | 1.96 mV | ss |
 | Decode power-down current | at most 80 nA | 40.9 nA | ff |
+| Output noise, 100 Hz to 100 MHz, code 32 (estimate from .noise) | at most 940 uV | 212 uV | ff |
 
 Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.186 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.047 us of the transistors' (ss, 0.665 us against 0.712 us) against a limit of 0.1 us.
 
 The active, power-down and offset rows are also run at every corner. The core's own configuration (kind analog) passes DRC and LVS, and the core alone, with SEL fed through an rppd that stands in for the tree, has a phase margin of 60.0 degrees at ff. The project's rule script finds no LU.b or wide-metal violation on the core (`make rules`).
 
-The sequencer's routing and slack rows come from `signoff sim signoff/divtap.toml seq_flow`, which runs `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
+The sequencer's routing and slack rows come from `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
 
 The glitch row is a stretch row. A plain binary tree dumps the charge of its inner nodes on the output when the path changes, and no attempt has been spent on it.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the drawn core extracted. `signoff/divtap_core.toml` checks the drawn core alone (DRC, LVS and its own phase margin). Only a run whose last line is SIGNOFF PASS is signed off. Today both runs end with SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built or not met yet. CI prints that list after each run.
+The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the drawn core extracted. `signoff/divtap_core.toml` checks the drawn core alone (DRC, LVS and its own phase margin). Only a run whose last line is SIGNOFF PASS is signed off. On 2026-12-25 `signoff/divtap.toml` ends with SIGNOFF PASS, with its three planted faults caught, and `signoff/divtap_core.toml` ends with SIGNOFF OPEN, because of the two rule rows below. CI prints `signoff/pending` after each run. Its other rows are the project's own: two rows missed at corner crossings outside CI after three recorded attempts, each with its best figure.
+
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, show that the rows catch a designer's slip (`signoff run`, 2026-12-25):
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `pb_cap_to_vss` | PB's capacitor returned to VSS, in the schematic and the layout | PSRR at 100 kHz, 21.9 dB at ss |
+| `divider_unit_length` | the divider's unit at the VSS end drawn 59 um long instead of 95 um | the model's absolute error, 4.89 LSB at ss |
+| `ready_one_early` | READY raised on the 95th CLK edge | the sequencer testbench, 3 failures |
+| `pair_well_to_vdd` | the input pair's n-well tied to VDD in the layout | LVS of the core |
 
 signoff refuses the project's rule script as a command bench, because the script reads the GDS rather than a netlist. The two rule rows of `signoff/divtap_core.toml` therefore stand in `signoff/pending` with a reason that starts with 'tool:', and `make rules` gates CI in their place.
 
 ## Getting started
 
-These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+These commands do all the set-up on a fresh machine with the EDA tools that the project expects (ngspice, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
+| `make model` | compiles the Verilog-A model into `build/model/divtap.osdi` with OpenVAF |
 | `make layout` | draws the core from the kit's PCells into `build/gds/divtap_core.gds` (`scripts/layout/divtap_core.py`) |
 | `make chain` | runs the whole chain (wake, code steps, power-down, with the sequencer in Icarus) at the typical corner and prints its results |
 | `make flow` | takes the sequencer through the OpenROAD flow into `build/flow/` and prints its routing violations and its worst slack at the slow and fast corners |
@@ -87,7 +98,7 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 
 Longer runs stay outside CI, and their results are recorded in the datasheet: `make model-cards` (the model fitted at the three corners into `model/cards/`), `make model-records` (every code step and the absolute error over 300 mismatch samples, by the model), `make crossings` (corner crossings), `make offset300 CORNER=...` (300 mismatch samples at one corner), `make psrr-extra` (PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart), `make blocks` (block checking decks) and `make plots` (the datasheet curves and the layout picture).
 
-`.ci/run` installs the packages it uses, builds the sequencer and the layout, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+`.ci/run` installs the packages it uses, builds the sequencer, the model and the layout, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
 ## Layout of the repository
 

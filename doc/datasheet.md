@@ -6,7 +6,18 @@ divtap is a 6-bit buffered resistor-string DAC for IHP SG13G2 on sg13_lv devices
 
 so with VREFL = 0.15 V and VREFH = 0.45 V, code 0 gives 0.300 V and code 63 gives 0.890625 V.
 
-All figures in this datasheet come from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25, unless a section names another run. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with the wiring capacitance that Magic extracts. The string, tree and decode are simulated as schematics with estimated wire loads. Only the section on the behavioural model gives figures of the model, and it names its runs.
+A string of 64 rppd units between VREFL and VREFH gives the taps, a binary tree of NMOS pass gates selects one, and a two-stage Miller amplifier with a gain of 2 drives OUT. Every PMOS current source takes its gate from the bias line PB, which is tied to VDD by a cap_cmim and fed from the IBIAS pin's diode through a filter that carries no DC current, so VDD ripple moves each gate with its source. The code-bit inverters run from VDDQ, a low-pass of VDD inside the decode. A small sequencer wakes the macro in a fixed number of clock cycles.
+
+Each figure below is marked with its source:
+
+| Mark | Source |
+|---|---|
+| E | transistors, with the core (bias, amplifier, divider, clamp and their control inverters) extracted from its layout with Magic's wiring capacitance, and the string, tree and decode as schematics with estimated wire loads |
+| M | the Verilog-A model, with the card fitted at that corner |
+| L | the sequencer in Icarus |
+| R | the sequencer routed through the kit's OpenROAD flow |
+
+Unless a section names another run, the figures come from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25.
 
 ## Ports
 
@@ -40,44 +51,53 @@ The three corners of sign-off are tt at 1.20 V and 25 C, ss at 1.08 V and 0 C (r
 
 ## Electrical characteristics
 
-Extracted core, nominal devices unless the condition says otherwise.
+Nominal devices unless the condition says otherwise.
 
-| Parameter | Condition | tt | ss | ff | Limit | Unit |
-|---|---|---|---|---|---|---|
-| Absolute error, worst of 64 codes | | 0.103 | 0.101 | 0.189 | 0.4 | LSB |
-| Error at code 0 | | 0.103 | 0.101 | 0.189 | | LSB |
-| Error at code 63 | | -0.063 | -0.056 | -0.076 | | LSB |
-| Largest DNL | | 0.003 | 0.003 | 0.007 | | LSB |
-| Input offset, nominal devices | code 32 | 0.02 | 0.03 | 0.11 | | mV |
-| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | 1.94 | 1.96 | 1.96 | 2.8 | mV |
-| PSRR at 100 kHz | code 32 | 47.9 | 48.2 | 46.8 | 40 | dB |
-| PSRR at 1 MHz | code 32 | 37.8 | 37.7 | 34.0 | | dB |
-| PSRR at 20 MHz | code 32 | 26.1 | 25.7 | 26.6 | 20 (stretch) | dB |
-| Worst PSRR from 100 kHz to 20 MHz | codes 32 and 63 | 24.7 | 20.6 | 25.4 | | dB |
-| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | 0.010 | 0.009 | 0.004 | 3 | dB |
-| Phase margin | codes 0 and 63, worse of the two | 65.8 | 65.5 | 63.7 | 55 | deg |
-| Loop crossover | code 0 | 1.24 | 1.19 | 1.13 | | MHz |
-| Open-loop gain | code 0 / code 63 | 70.5 / 77.4 | 71.9 / 75.7 | 60.4 / 61.7 | | dB |
-| Settling, code 0 to 63 | within 0.5 LSB | 0.47 | 0.71 | 0.66 | 1.0 | us |
-| Slew, 20 to 80% | code 0 to 63 | 1.63 | 1.51 | 1.72 | | V/us |
-| Glitch area | codes 31 to 32 and back | 18.3 to 24.7 over corners | | | 0.5 (stretch) | LSB ns |
-| VDDQ droop | code 31 to 32 | 35.4 | 27.8 | 44.8 | | mV |
-| Active current | VDD and references, code 63 | 72.4 | 70.3 | 73.9 | 120 (tt) | uA |
-| Power-down current | VDD and references, sequencer excluded | 9.6 | 9.7 | 107.7 | 200 (ff) | nA |
+| Parameter | Condition | Source | tt | ss | ff | Limit | Unit |
+|---|---|---|---|---|---|---|---|
+| Absolute error, worst of 64 codes | | E | 0.103 | 0.101 | 0.189 | 0.4 | LSB |
+| Error at code 0 | | E | 0.103 | 0.101 | 0.189 | | LSB |
+| Error at code 63 | | E | -0.063 | -0.056 | -0.076 | | LSB |
+| Largest DNL | | E | 0.003 | 0.003 | 0.007 | | LSB |
+| Absolute error, worst of 64 codes | | M | 0.100 | 0.098 | 0.186 | | LSB |
+| Model less transistors, worst code | | M, E | 0.003 | 0.003 | 0.007 | 0.25 | LSB |
+| Input offset, nominal devices | code 32 | E | 0.02 | 0.03 | 0.11 | | mV |
+| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | E | 1.94 | 1.96 | 1.96 | 2.8 | mV |
+| PSRR at 100 kHz | code 32 | E | 47.9 | 48.2 | 46.8 | 40 | dB |
+| PSRR at 1 MHz | code 32 | E | 37.8 | 37.7 | 34.0 | | dB |
+| PSRR at 20 MHz | code 32 | E | 26.1 | 25.7 | 26.6 | 20 (stretch) | dB |
+| Worst PSRR from 100 kHz to 20 MHz | codes 32 and 63 | E | 24.7 | 20.6 | 25.4 | | dB |
+| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | E | 0.010 | 0.009 | 0.004 | 3 | dB |
+| Phase margin | codes 0 and 63, worse of the two | E | 65.8 | 65.5 | 63.7 | 55 | deg |
+| Loop crossover | code 0 | E | 1.24 | 1.19 | 1.13 | | MHz |
+| Open-loop gain | code 0 / code 63 | E | 70.5 / 77.4 | 71.9 / 75.7 | 60.4 / 61.7 | | dB |
+| Settling, code 0 to 63 | within 0.5 LSB | E | 0.472 | 0.712 | 0.660 | 1.0 | us |
+| Settling, code 0 to 63 | within 0.5 LSB | M | 0.478 | 0.665 | 0.653 | | us |
+| Worst settling of any code step | within 0.5 LSB, 4032 steps | M | 0.585 | 0.665 | 0.678 | | us |
+| Slew, 20 to 80% | code 0 to 63 | E | 1.63 | 1.51 | 1.72 | | V/us |
+| Glitch area | codes 31 to 32 and back | E | 18.3 | 20.8 | 24.7 | 0.5 (stretch) | LSB ns |
+| Output noise density at 10 kHz | code 32 | E, .noise | 125 | 123 | 140 | | nV/rtHz |
+| Output noise, 100 Hz to 100 MHz | code 32 | E, .noise | 191 | 184 | 212 | | uV rms |
+| Active current | VDD and references, code 63 | E | 72.4 | 70.3 | 73.9 | 120 (tt) | uA |
+| Power-down current | VDD and references, sequencer excluded | E | 9.6 | 9.7 | 107.7 | 200 (ff) | nA |
 
-The absolute error is largest at code 0 at ff. The specification's offset row runs 30 samples at tt. The project's own rows run the same 30 samples at ss and ff as well. Over 300 samples (`make offset300` at each corner, 2026-12-25, extracted core) the mean plus 3 sigma is 1.84 mV at tt, 1.87 mV at ss and 1.83 mV at ff, with a sigma of 0.60, 0.61 and 0.56 mV.
+The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). The worst settling of any code step is the model's record over every step from one code to another (`make model-records`, 2026-12-25, outside CI).
 
-VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PB's residual against VDD into a current at OUT. With each path rippled alone (`make psrr-extra`, 2026-12-25, extracted core), the decode's path gives 49.4 dB at 100 kHz at tt and stays above 45 dB over the band, so it sets the PSRR at 100 kHz. The core's path gives 57.4 dB at 100 kHz, and its worst over the band, 24.7 dB at tt and 20.6 dB at ss at code 63, 20 MHz, sets the PSRR at high frequency. At ss and code 63 the output source has only 0.19 V across it, near the edge of saturation, and its output conductance adds to the current it injects. A 5 mV ripple at 20 MHz therefore moves OUT by at most about 0.5 mV (0.05 LSB).
+The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench runs .noise on the static chain at codes 32 and 63 with the sequencer left out. The input pair's flicker noise dominates at 10 kHz. At code 63 the total is 184, 180 and 204 uV at tt, ss and ff. The largest, 212 uV at code 32 at ff, is 0.023 LSB rms.
 
-With 5 pF on the IBIAS pin instead of 1 pF, the worst PSRR over the band is 24.8, 20.6 and 24.1 dB and PB's worst residual -33.2, -33.0 and -30.2 dB at tt, ss and ff (`make psrr-extra`, 2026-12-25, extracted core).
+VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PB's residual against VDD into a current at OUT. With each path rippled alone (`make psrr-extra`, 2026-12-25, E), the decode's path gives 49.4 dB at 100 kHz at tt and stays above 45 dB over the band, so it sets the PSRR at 100 kHz. The core's path gives 57.4 dB at 100 kHz, and its worst over the band, 24.7 dB at tt and 20.6 dB at ss at code 63, 20 MHz, sets the PSRR at high frequency. A 5 mV ripple at 20 MHz therefore moves OUT by at most about 0.5 mV (0.05 LSB). With 5 pF on the IBIAS pin instead of 1 pF, the worst PSRR over the band is 24.8, 20.6 and 24.1 dB and PB's worst residual -33.2, -33.0 and -30.2 dB at tt, ss and ff (same run).
 
-The two curves below are drawn by `scripts/plot_datasheet.py` from `signoff sim` runs of the psrr and transfer benches at each corner, on the extracted core.
+The power-down current at ff is 40.9 nA in the decode, which stays powered and drives the tree's gates, 63.5 nA in the core and 3.4 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
 
-![PSRR from VDD to OUT at code 32](plots/psrr.png)
+### Curves
+
+The curves are drawn by `scripts/plot_datasheet.py` (`make plots`, 2026-12-25) from `signoff sim` runs of the model, psrr and wake benches. The model bench runs the transfer and the code step on the transistors (E, solid) and on the model (M, dashed) at each corner.
 
 ![Absolute error of every code](plots/transfer_error.png)
 
-The power-down current at ff is 40.9 nA in the decode, which stays powered and drives the tree's gates, 63.5 nA in the core and 3.4 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
+![PSRR from VDD to OUT at code 32](plots/psrr.png)
+
+![Code 0 to 63 step](plots/step.png)
 
 ## Wake and power-down
 
@@ -85,38 +105,34 @@ EN rising turns on the bias, the amplifier and the string at once, through logic
 
 During the wake the bias filter is bypassed, so that PB follows PA without the filter's time constant, and a sink of 15 to 20 uA pulls PA down until a detector on PB finds it near its final value. The bypass opens about 0.55 us after the clamp release, once OUT's rise has passed through the output source into PB and PA has absorbed it.
 
-| Parameter | tt | ss | ff | Limit | Unit |
-|---|---|---|---|---|---|
-| EN to READY | 1.905 | 1.905 | 1.905 | 2.0 | us |
-| OUT error at READY, code 63 | 0.060 | 0.052 | 0.061 | 0.5 | LSB |
-| PB settling after EN | 87 | 112 | 157 | | ns |
-| IBIAS pin current once awake | 5.004 | 5.001 | 5.013 | | uA |
+| Parameter | Source | tt | ss | ff | Limit | Unit |
+|---|---|---|---|---|---|---|
+| EN to READY | E | 1.905 | 1.905 | 1.905 | 2.0 | us |
+| OUT error at READY, code 63 | E | 0.060 | 0.052 | 0.061 | 0.5 | LSB |
+| PB settling after EN | E | 87 | 112 | 157 | | ns |
+| IBIAS pin current once awake | E | 5.004 | 5.001 | 5.013 | | uA |
+| Whole chain, worst error at its check points (wake, code steps, power-down) | E | 0.106 | 0.101 | 0.222 | 0.5 | LSB |
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, PA and PB are pulled to VDD, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. RST_N or EN must be low at power-up, so that the sequencer starts from a known state.
+![Wake at code 63](plots/wake.png)
 
-## Layout
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, PA and PB are pulled to VDD, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. Hold RST_N or EN low at power-up, so that the sequencer starts from a known state.
 
-The core is drawn by `scripts/layout/divtap_core.py` from the kit's PCells (library SG13_dev) and measures 75192 um2 in its bounding box. The input pair is a two-by-two common-centroid array of 8u/4u units (ABBA over BAAB) with dummies at both ends of each row, in an n-well tied to the common source. The NMOS mirror and its cascodes are interdigitated (ABBA) with dummies. The divider's eight units alternate between the upper and the lower half, with a dummy at each end. PA, the tail, the cascode bias, the output source and the other units on PB sit in one row with one orientation. The NMOS devices are in a substrate-tie ring, and each PMOS group has its own n-well with a tie strip. PB's capacitor has VDD on its bottom plate, and it and the filter's rhigh resistors lie in an n-well on VDD.
+### Sequencer
 
-Each row of devices has a channel of Metal3 tracks above it, one track a net, and Metal2 straps rise from the devices to their tracks. Metal4 trunks on the left join the channels and carry the port labels. The core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/divtap_core.toml`). The project's rule script finds no LU.b violation (the farthest N+ lies 8.1 um from a tie) and no wide-metal spacing violation (`make rules`).
+divtap_seq (`rtl/divtap_seq.sv`) has 11 flip-flops: two for the synchroniser, a 7-bit counter, the clamp and READY. Its testbench (`benches/seq/seq_bench.py`) runs it in Icarus through d_cosim around the Verilog-A model with the typical card, and counts the CLK edges itself from the waveform. The reset test (`benches/seq/seq_reset.sv`) holds RST_N low while CLK runs, with EN low and then high, and then reads every output and every flip-flop bit. The flow script (`scripts/flow/seq_flow.py`) takes the sequencer through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), with a 5% derate on cells and nets.
 
-![The drawn core](plots/core_layout.png)
+| Check | Source | Result | Limit |
+|---|---|---|---|
+| Testbench: clamp release on edge 32 and READY on edge 96 after EN, OUT within 0.5 LSB at READY, OUT at VSS in power-down, EN falling before and after the clamp release, RST_N pulsed during the wake, a code change during the wake, CLK stopped for 2 and 3 us and resumed | L, M | 0 of 42 checks failed | 0 |
+| Reset test, unknown bits among the 3 outputs and 11 flip-flops | L | 0 of 14 | 0 |
+| Routing violations | R | 0 | 0 |
+| Worst slack at the slow corner (setup 4.205, hold 0.376, recovery 9.084, removal 0.408 ns) | R | 0.376 ns | at least 0 |
+| Worst slack at the fast corner (setup 4.545, hold 0.129, recovery 9.501, removal 0.251 ns) | R | 0.129 ns | at least 0 |
 
-## Corner crossings
+The SDC times EN and RST_N as if registers on CLK launch them (10 ns at most, 0.2 ns at least), so the release of the gated clear is checked for recovery and removal. The assertion of the clear is asynchronous and is not timed. The routed block is 93.12 by 93.24 um, set by the platform's power grid rather than by its 820 um2 of cells.
 
-The shortest benches were also run once at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, extracted core).
+## Using the Verilog-A model
 
-| Crossing | Absolute error (LSB) | Open-loop gain, worse code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz (dB) | Worst PSRR in band (dB) | PB residual (dB) | Error at READY (LSB) | PB settling (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 100 C | 0.184 | 53.8 (code 63) | 64.4 | 0.71 | 46.1 | 14.5 (code 63) | -30.6 | 0.094 | 148 |
-| ss, 1.32 V, 0 C | 0.093 | 72.0 | 68.8 | 0.53 | 48.8 | 25.3 | -36.6 | 0.051 | 241 |
-| ss, 1.08 V, 100 C, passives bcs | 0.148 | 64.4 | 63.5 | 0.76 | 45.7 | 13.9 (code 63) | -30.0 | 0.054 | 254 |
-| ff, 1.32 V, 0 C, passives wcs | 0.094 | 71.0 | 68.7 | 0.53 | 48.5 | 25.2 | -36.7 | 0.053 | 277 |
-| ss, 1.08 V, 0 C, passives bcs | 0.114 | 71.3 | 60.8 | 0.63 | 47.5 | 20.4 | -33.7 | 0.073 | 89 |
-
-Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. Three attempts on the output source and the bias units recovered at best 57.0 dB and 17.0 dB, so the misses are listed in the signoff pending list with their figures.
-
-## Behavioural model
 
 `model/divtap.va` is a Verilog-A model of the analog top for OpenVAF, with the ports of the subcircuit `divtap`. It gives
 
@@ -167,6 +183,36 @@ Two records too long for CI use the model (`make model-records`, 2026-12-25, ext
 
 The offset sigma agrees with the offset bench's 300-sample runs (0.60, 0.61 and 0.56 mV). The specification holds the absolute error to 0.4 LSB with nominal devices, and the 1 LSB of the opening paragraph holds in every sample.
 
+## Layout
+
+The core is drawn by `scripts/layout/divtap_core.py` from the kit's PCells (library SG13_dev) and measures 75192 um2 in its bounding box. The input pair is a two-by-two common-centroid array of 8u/4u units (ABBA over BAAB) with dummies at both ends of each row, in an n-well tied to the common source. The NMOS mirror and its cascodes are interdigitated (ABBA) with dummies. The divider's eight units alternate between the upper and the lower half, with a dummy at each end. PA, the tail, the cascode bias, the output source and the other units on PB sit in one row with one orientation. The NMOS devices are in a substrate-tie ring, and each PMOS group has its own n-well with a tie strip. PB's capacitor has VDD on its bottom plate, and it and the filter's rhigh resistors lie in an n-well on VDD.
+
+Each row of devices has a channel of Metal3 tracks above it, one track a net, and Metal2 straps rise from the devices to their tracks. Metal4 trunks on the left join the channels and carry the port labels. The core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/divtap_core.toml`). The project's rule script finds no LU.b violation (the farthest N+ lies 8.1 um from a tie) and no wide-metal spacing violation (`make rules`).
+
+![The drawn core](plots/core_layout.png)
+
+## Records outside CI
+
+Longer runs are make targets outside CI. Their results on 2026-12-25 are given here.
+
+### Offset over 300 samples
+
+Over 300 fixed-seed mismatch samples (`make offset300 CORNER=...`, E) the offset's mean plus 3 sigma is 1.84 mV at tt, 1.87 mV at ss and 1.83 mV at ff, with a sigma of 0.60, 0.61 and 0.56 mV.
+
+### Corner crossings
+
+The shortest benches were also run once at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, extracted core).
+
+| Crossing | Absolute error (LSB) | Open-loop gain, worse code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz (dB) | Worst PSRR in band (dB) | PB residual (dB) | Error at READY (LSB) | PB settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 100 C | 0.184 | 53.8 (code 63) | 64.4 | 0.71 | 46.1 | 14.5 (code 63) | -30.6 | 0.094 | 148 |
+| ss, 1.32 V, 0 C | 0.093 | 72.0 | 68.8 | 0.53 | 48.8 | 25.3 | -36.6 | 0.051 | 241 |
+| ss, 1.08 V, 100 C, passives bcs | 0.148 | 64.4 | 63.5 | 0.76 | 45.7 | 13.9 (code 63) | -30.0 | 0.054 | 254 |
+| ff, 1.32 V, 0 C, passives wcs | 0.094 | 71.0 | 68.7 | 0.53 | 48.5 | 25.2 | -36.7 | 0.053 | 277 |
+| ss, 1.08 V, 0 C, passives bcs | 0.114 | 71.3 | 60.8 | 0.63 | 47.5 | 20.4 | -33.7 | 0.073 | 89 |
+
+Every row of the specification holds at the five crossings. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. Three attempts on the output source and the bias units recovered at best 57.0 dB and 17.0 dB, so the misses are listed in the signoff pending list with their figures.
+
 ## Simulation conditions
 
 The core is simulated as Magic's extraction of the drawn layout, with wiring capacitance and no wiring resistance. The string, tree and decode are simulated as schematics on the kit's sg13_lv, rppd, rhigh and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas of the schematic devices are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The loop gain is measured by Tian's method with the loop closed at FB.
@@ -175,5 +221,5 @@ The core is simulated as Magic's extraction of the drawn layout, with wiring cap
 
 - The glitch area is a stretch row and is missed by a plain binary tree (18.3 to 24.7 LSB ns).
 - At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
-- The model's mismatch record reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
+- The model's mismatch record (Using the Verilog-A model) reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
 - signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
