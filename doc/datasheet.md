@@ -83,7 +83,7 @@ Nominal devices unless the condition says otherwise.
 
 The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). The worst settling of any code step is the model's record over every step from one code to another (`make model-records`, 2026-12-25, outside CI).
 
-The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench runs .noise on the static chain at codes 32 and 63 with the sequencer left out. The input pair's flicker noise dominates at 10 kHz. At code 63 the total is 184, 180 and 204 uV at tt, ss and ff. The largest, 212 uV at code 32 at ff, is 0.023 LSB rms.
+The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench runs .noise on the static chain at codes 32 and 63 with the sequencer left out. They come from `signoff sim signoff/divtap.toml noise` at each corner (2026-12-25). The input pair's flicker noise dominates at 10 kHz. At code 63 the total is 184, 180 and 204 uV at tt, ss and ff. The largest, 212 uV at code 32 at ff, is 0.023 LSB rms.
 
 VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PB's residual against VDD into a current at OUT. With each path rippled alone (`make psrr-extra`, 2026-12-25, E), the decode's path gives 49.4 dB at 100 kHz at tt and stays above 45 dB over the band, so it sets the PSRR at 100 kHz. The core's path gives 57.4 dB at 100 kHz, and its worst over the band, 24.7 dB at tt and 20.6 dB at ss at code 63, 20 MHz, sets the PSRR at high frequency. A 5 mV ripple at 20 MHz therefore moves OUT by at most about 0.5 mV (0.05 LSB). With 5 pF on the IBIAS pin instead of 1 pF, the worst PSRR over the band is 24.8, 20.6 and 24.1 dB and PB's worst residual -33.2, -33.0 and -30.2 dB at tt, ss and ff (same run).
 
