@@ -277,10 +277,10 @@ def test_mismatch_header_refuses_an_unknown_header(broken):
 
 def test_card_round_trip(tmp_path):
     card = {"gain_error": -4.1e-4, "vos": 1.56e-4, **{f"inl{code}": 0.01 * code for code in range(64)}}
-    (tmp_path / "card.mod").write_text("* generated\n" + records.card_text(card, "divtap_card"))
+    (tmp_path / "card.mod").write_text("* generated\n" + fit.card_text(card, "divtap_card"))
     assert records.read_card(tmp_path / "card.mod") == pytest.approx(card, rel=1e-5)
     del card["inl40"]
-    (tmp_path / "card.mod").write_text(records.card_text(card, "divtap_card"))
+    (tmp_path / "card.mod").write_text(fit.card_text(card, "divtap_card"))
     with pytest.raises(fit.SimulationError, match="inl40"):
         records.read_card(tmp_path / "card.mod")
 

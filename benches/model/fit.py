@@ -196,6 +196,17 @@ def fit_tau(step, slew, settle, band):
     return math.sqrt(low * high)
 
 
+# Model card
+
+def card_text(parameters, name):
+    """A .model line of the divtap model with parameters, four to a continuation line."""
+    lines = [f".model {name} divtap"]
+    items = list(parameters.items())
+    for start in range(0, len(items), 4):
+        lines.append("+ " + " ".join(f"{key}={value:.6g}" for key, value in items[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
 # Comparison
 
 def worst_difference(transistors, model):
@@ -203,9 +214,7 @@ def worst_difference(transistors, model):
     transistors, model = np.asarray(transistors, dtype=float), np.asarray(model, dtype=float)
     if transistors.shape != model.shape or transistors.size == 0:
         raise SimulationError("the two transfers do not cover the same codes")
-    difference = np.abs(transistors - model)
-    code = int(np.argmax(difference))
-    return float(difference[code]), code
+    return worst_magnitude(transistors - model)
 
 
 def check_printed_worst(errors, printed):

@@ -49,14 +49,6 @@ def read_card(path):
     return card
 
 
-def card_text(card, name):
-    lines = [f".model {name} divtap"]
-    items = list(card.items())
-    for start in range(0, len(items), 4):
-        lines.append("+ " + " ".join(f"{key}={value:.6g}" for key, value in items[start:start + 4]))
-    return "\n".join(lines) + "\n"
-
-
 # Settling of every code-to-code step
 
 def step_matrix(source, out, spice_init, lsb, jobs):
@@ -150,7 +142,7 @@ def mismatch_errors(source, out, spice_init, card, samples, jobs, corner):
         moved["vos"] = card["vos"] + vos - vos_nominal
         for code in range(64):
             moved[f"inl{code}"] = card[f"inl{code}"] + inl[code] - inl_nominal[code]
-        lines.append(card_text(moved, f"card_{index}"))
+        lines.append(fit.card_text(moved, f"card_{index}"))
         buffers.append([moved["gain_error"], moved["vos"]])
     (out / "sample_cards.mod").write_text("\n".join(lines))
 
@@ -185,11 +177,12 @@ def main():
     source, out = arguments.source.resolve(), arguments.out.resolve()
     corner = source.name
     spice_init = source.parents[2] / "spice"
-    lsb = 0.3 / 32
     out.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     try:
         card = read_card(source / "divtap_card.mod")
+        header = (source / "header.spice").read_text()
+        lsb = (header_parameter(header, "vrefh") - header_parameter(header, "vrefl")) / 32
         print(f"records: {corner}, settling of every step by the model", flush=True)
         matrix = step_matrix(source, out, spice_init, lsb, arguments.jobs)
         print(f"records: {corner}, {arguments.samples} mismatch samples of the string, tree and core",
