@@ -94,8 +94,10 @@ wire loads, unless the entry names another run.
      - CI time was taken at the minimum of each run.
      - minor
      - One operating point an offset sample, short transients, faults aimed at
-       short rows.
-     - the CI log of each landing
+       short rows. The divider fault reruns the model bench, about 90 s of one
+       thread a corner, because its row's figure comes from the model.
+     - the CI log of each landing (fresh clone, 2026-12-25: 338 s on 8 cores,
+       faults 161 s)
    * - R10
      - When the tree's path changes, the inner nodes dump their charge on the
        output node, giving 5 to 34 LSB ns for a code 31 to 32 step.
