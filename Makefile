@@ -43,13 +43,19 @@ model-records: model-cards
 	  $(PYTHON) benches/model/records.py build/model_cards/$$corner/spec/model/$$corner \
 	    build/model_records/$$corner --jobs $(JOBS) || exit 1; done
 
-# Core layout from the kit's PCells
+# Layouts from the kit's PCells
+# Every KLayout run gets its own TMPDIR, because the kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them after loading; two runs sharing one folder
+# delete each other's files.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout: build/gds/divtap_core.gds
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT)
+KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
+LEAVES := divtap_core
+layout: $(LEAVES:%=build/gds/%.gds)
 
-build/gds/divtap_core.gds: scripts/layout/divtap_core.py
+build/gds/%.gds: scripts/layout/%.py
 	mkdir -p $(@D)
-	$(KLAYOUT) -rd out=$@ -r $<
+	$(KLAYOUT_RUN) -rd out=$@ -r $< $(KLAYOUT_END)
 
 # Sequencer through the OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -97,13 +103,13 @@ blocks:
 
 # Latch-up and wide-metal rules on the drawn core
 rules: layout
-	$(PYTHON) scripts/rules.py build/gds/divtap_core.gds divtap_core --require-clean
+	@for cell in $(LEAVES); do $(PYTHON) scripts/rules.py build/gds/$$cell.gds $$cell --require-clean || exit 1; done
 
 # Datasheet curves
 plots: deps seq layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plot_datasheet.py
-	$(KLAYOUT) -rd png=doc/plots/core_layout.png -r scripts/layout/plot_layout.py
+	$(KLAYOUT_RUN) -rd png=doc/plots/core_layout.png -r scripts/layout/plot_layout.py $(KLAYOUT_END)
 
 clean:
 	rm -rf build
