@@ -75,7 +75,7 @@ signoff: deps seq model layout
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Shortest benches at the corner crossings, outside CI
-CROSSINGS := ff_1p08V_100C ss_1p32V_0C ss_1p08V_100C_rbcs ff_1p32V_0C_rwcs ss_1p08V_0C_rbcs
+CROSSINGS := ff_1p08V_100C ss_1p32V_0C ss_1p08V_100C_rbcs ss_1p08V_100C_rwcs ff_1p32V_0C_rwcs ss_1p08V_0C_rbcs
 crossings: deps seq layout
 	@for corner in $(CROSSINGS); do for bench in transfer stability settling psrr wake; do \
 	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \

@@ -1,7 +1,4 @@
 * divtap chain: wake, code steps and power-down with the sequencer in the run
-* The macro wakes at code 63, steps to codes 0, 32 and 21, and powers down at 5.6 us.
-* Each check point is 10 ns before the next change; the power-down check expects OUT at 0 V.
-* Reports the worst error in LSB over the check points, the EN to READY time and the IBIAS pin current.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/netlist/divtap_macro.sp

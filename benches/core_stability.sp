@@ -1,6 +1,4 @@
 * divtap core stability: the drawn core alone into 2 pF
-* SEL is fed through an rppd that stands in for the string and tree at the worst tap, so that the
-* loop sees a real source impedance at its positive input.
 
 .include $ROOT/benches/include/vdd.sp
 .include $ROOT/benches/include/references.sp

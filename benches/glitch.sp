@@ -1,7 +1,4 @@
 * divtap glitch: code 31 to 32 and back, the major carry of the tree
-* Writes the output and the MSB drive for glitch_area.py, which reports the area
-* that the output spends outside the band between its old and new levels. Also reports
-* the droop of the decode's filtered supply VDDQ after the 31 to 32 change.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

@@ -1,6 +1,4 @@
 * divtap noise: output noise of the whole chain from .noise
-* ngspice has no periodic noise analysis, so the sequencer and the clocked inputs are left out and
-* the figure is an estimate for the static output at codes 32 and 63.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

@@ -1,6 +1,4 @@
 * divtap offset: buffer input offset at mid-code
-* One operating point a mismatch sample. The offset is OUT/2 less the selected tap,
-* so it holds the pair, the mirror, the second stage and the divider ratio.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

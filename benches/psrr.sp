@@ -1,9 +1,4 @@
 * divtap psrr: supply rejection from VDD to OUT
-* Small-signal ripple on VDD alone; the references and the bias reference do not move.
-* Reports PSRR at mid-code (32) at 100 kHz, 1 MHz and 20 MHz, the same at code 63,
-* and the ripple that reaches the selected tap through the pass-gate drive. At both codes it
-* also reports the worst PSRR from 100 kHz to 20 MHz with its frequency, and the worst
-* residual of the bias line PB against VDD over the same band.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

@@ -1,6 +1,4 @@
 * divtap ripple: 5 mV, 1 MHz on VDD in a transient, against the ac PSRR at 1 MHz
-* The ripple starts at 1 us, once the buffer has settled at mid-code. The output's 1 MHz
-* component is taken over four whole cycles from 2 to 6 us.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/references.sp

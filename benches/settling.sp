@@ -1,6 +1,4 @@
 * divtap settling: code 0 to 63 step into 2 pF
-* The code bits switch together at 1 us. The output is settled once it stays within
-* 0.5 LSB of its value 3 us after the step. Reports the settling time and the 20 to 80% slope.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

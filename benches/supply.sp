@@ -1,8 +1,4 @@
 * divtap supply: active and power-down current from a transient
-* The chain is built from its leaf cells, each cell on its own VDD source, so that the
-* power-down leakage of the decode and of the core is seen apart. The buffer runs at code 63,
-* where the divider draws most, and powers down at 3 us. Reference currents are counted
-* at both pins, which counts the string current twice.
 
 .include $ROOT/benches/include/references.sp
 .param code=63

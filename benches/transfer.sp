@@ -1,6 +1,4 @@
 * divtap transfer: absolute error over all 64 codes
-* Each code is an operating point of the whole analog chain with the buffer enabled.
-* The ideal output is 2 VREFL + k (VREFH - VREFL) / 32 from the bench's own reference values.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

@@ -1,6 +1,4 @@
 * divtap wake: EN to READY with the sequencer in the run, OUT at code 63 when READY rises
-* Also reports when the bias line PB comes within 10 mV of its final value, and the
-* IBIAS pin current once awake.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/netlist/divtap_macro.sp

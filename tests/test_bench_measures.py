@@ -14,7 +14,9 @@ LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
 LSB = (0.45 - 0.15) / 32
 SETTLE_FIGURES = ("settle_us", "slope_v_per_us")
 RIPPLE_FIGURES = ("psrr_tran_1m_db", "psrr_ac_1m_db", "psrr_delta_db")
-LOOP_FIGURES = ("pm_deg", "gain_ol_db", "fc_code0_mhz", "gain_ol_code0_db", "fc_code63_mhz", "gain_ol_code63_db")
+LOOP_CODES = (0, 32, 40, 63)
+LOOP_FIGURES = ("pm_deg", "gain_ol_db") + tuple(f"{name}_code{k}_{unit}" for k in LOOP_CODES
+                                             for name, unit in (("pm", "deg"), ("fc", "mhz"), ("gain_ol", "db")))
 
 
 def simulate(name, tmp_path):
@@ -115,22 +117,29 @@ def test_loop_case_needs_the_closed_loop():
         assert loaded_loop(dc_gain, loaded=False)[1] - loaded_loop(dc_gain)[1] > 5
 
 
-@pytest.mark.parametrize("name, gains", [("loop_worst_high.sp", (1000, 2000)),
-                                         ("loop_worst_low.sp", (2000, 1000))])
+@pytest.mark.parametrize("name, gains", [("loop_worst_high.sp", (1000, 1200, 1500, 2000)),
+                                         ("loop_worst_low.sp", (2000, 1500, 1200, 1000)),
+                                         ("loop_worst_middle.sp", (1000, 1500, 2000, 1200))])
 def test_loop_known(name, gains, tmp_path):
     code, printed = simulate(name, tmp_path)
     assert code == 0
     margins = [float(value) for value in printed["pm_deg"]]
     gains_ol = [float(value) for value in printed["gain_ol_db"]]
-    assert len(margins) == len(gains_ol) == 2
+    assert len(margins) == len(gains_ol) == len(LOOP_CODES)
 
     # Check each code against its own DC gain, in the order printed
-    for index, (k, dc_gain) in enumerate(zip((0, 63), gains)):
+    for index, (k, dc_gain) in enumerate(zip(LOOP_CODES, gains)):
         crossover, expected_margin, gain_ol = loaded_loop(dc_gain)
         assert margins[index] == pytest.approx(expected_margin, abs=0.3)
         assert gains_ol[index] == pytest.approx(gain_ol, abs=0.02)
+        assert figure(printed, f"pm_code{k}_deg") == margins[index]
         assert figure(printed, f"fc_code{k}_mhz") == pytest.approx(crossover / 1e6, rel=0.005)
         assert figure(printed, f"gain_ol_code{k}_db") == pytest.approx(gain_ol, abs=0.02)
+
+    # The lowest margin is at the code with the highest gain, wherever it lies
+    worst = gains.index(max(gains))
+    assert min(margins) == margins[worst]
+    assert min(margins) == pytest.approx(loaded_loop(max(gains))[1], abs=0.3)
 
 
 @pytest.mark.parametrize("name", ["loop_inverted.sp", "loop_no_crossover.sp", "loop_missing_fbo.sp"])

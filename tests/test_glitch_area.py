@@ -65,6 +65,50 @@ def test_overshoot_counts_above_the_band():
     assert up == pytest.approx(20, rel=0.02)
 
 
+# Overshoot past the new level
+
+def overshoot_waveform(peak_up, peak_down, step=1e-10):
+    """OUT steps one LSB at 1 us and back at 3 us, with a triangle 100 ns wide past each new level."""
+    time = np.arange(0, 5e-6, step)
+    out = np.where((time >= 1e-6) & (time < 3e-6), 0.6 + LSB, 0.6)
+    msb = np.where((time >= 1e-6) & (time < 3e-6), 1.2, 0.0)
+    for edge, peak, sign in ((1e-6, peak_up, 1), (3e-6, peak_down, -1)):
+        shape = np.clip(1 - np.abs(time - edge - 300e-9) / 50e-9, 0, None)
+        out = out + sign * peak * shape
+    return time, out, msb
+
+
+def test_known_overshoot():
+    # 8% above the upper level after the rise and 12% below the lower level after the fall
+    time, out, msb = overshoot_waveform(0.08 * LSB, 0.12 * LSB)
+    up, down = glitch_area.overshoots(time, out, msb, LSB)
+    assert up == pytest.approx(0.08, rel=0.01)
+    assert down == pytest.approx(0.12, rel=0.01)
+
+
+def test_excursion_past_the_old_level_is_no_overshoot():
+    # Dips below the lower level: past the old level after the rise, past the new one after the fall
+    time, out, msb = waveform(LSB, 0.5 * LSB)
+    up, down = glitch_area.overshoots(time, out, msb, LSB)
+    assert up == pytest.approx(0, abs=1e-9)
+    assert down == pytest.approx(0.5, rel=0.01)
+
+
+def test_worst_overshoot_in_both_orders(tmp_path, monkeypatch):
+    # Report the larger overshoot whichever edge has it
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREFH", "0.45")
+    monkeypatch.setenv("SIGNOFF_VREFL", "0.15")
+    for peaks, worst in (((0.2 * LSB, 0.05 * LSB), 0.2), ((0.05 * LSB, 0.2 * LSB), 0.2)):
+        write(tmp_path / "glitch.txt", *overshoot_waveform(*peaks))
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "glitch_area.py")],
+                                capture_output=True, text=True, check=True)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        assert float(figures["overshoot_lsb"]) == pytest.approx(worst, rel=0.01)
+        assert float(figures["overshoot_up_lsb"]) == pytest.approx(peaks[0] / LSB, rel=0.01)
+        assert float(figures["overshoot_down_lsb"]) == pytest.approx(peaks[1] / LSB, rel=0.01)
+
+
 @pytest.mark.parametrize("name", ["glitch_garbled.txt", "glitch_short.txt"])
 def test_bad_input_fails(name, monkeypatch):
     with pytest.raises(ValueError):

@@ -6,7 +6,7 @@ vprobe fbi fbo dc 0 ac 0
 iprobe 0 fbi dc 0 ac 0
 
 .control
-foreach k 0 63
+foreach k 0 32 40 63
   alterparam code = $k
   reset
 
@@ -58,6 +58,7 @@ foreach k 0 63
   echo "gain_ol_db = $&gain_ol_db"
 
   * Delimit $k with braces, since echo keeps the quotes of a "" join
+  echo "pm_code{$k}_deg = $&pm_deg"
   echo "fc_code{$k}_mhz = $&fc_mhz"
   echo "gain_ol_code{$k}_db = $&gain_ol_db"
 end

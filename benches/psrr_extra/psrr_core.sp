@@ -1,5 +1,4 @@
 * divtap psrr with ripple on the core's supply alone
-* The decode runs from a quiet supply of the same level.
 
 .include $ROOT/benches/include/vdd.sp
 .include $ROOT/benches/include/references.sp

@@ -1,6 +1,4 @@
 * divtap psrr with ripple on the decode's supply alone
-* The core runs from a quiet supply of the same level. PB is probed as in the other
-* benches, so its residual is taken against the decode's supply and means nothing here.
 
 .include $ROOT/benches/include/vdd.sp
 .include $ROOT/benches/include/references.sp

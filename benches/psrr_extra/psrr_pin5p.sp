@@ -1,5 +1,4 @@
 * divtap psrr with 5 pF on the IBIAS pin
-* The psrr bench with 4 pF added beside the 1 pF of pin routing.
 
 .include $ROOT/netlist/divtap.sp
 .include $ROOT/benches/include/vdd.sp

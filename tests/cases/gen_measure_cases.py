@@ -135,12 +135,18 @@ def psrr_dip_deck(title):
         *pb_lines("high")])
 
 
-def loop_deck(title, gain_code0, gain_code63, inverted=False, feedback="fbo"):
-    """Two poles, a 1 kohm source on the FBO side and 9 kohm with 10.6 pF on the FBI side of the break."""
+def loop_deck(title, gains, inverted=False, feedback="fbo"):
+    """Two poles, a 1 kohm source on the FBO side and 9 kohm with 10.6 pF on the FBI side of the break.
+
+    gains maps each code that the bench measures to the loop's DC gain there.
+    """
     first = "0 first" if inverted else "first 0"
+    choice = str(gains[63])
+    for code in (40, 32, 0):
+        choice = f"(code == {code}) ? {gains[code]} : ({choice})"
     return deck("loop_gain", title, [
         ".param code=0",
-        f".param dc_gain={{{gain_code0} + ({gain_code63} - {gain_code0}) * code / 63}}", "",
+        f".param dc_gain={{{choice}}}", "",
         "* Set the first pole" if inverted else "* Invert and set the first pole",
         f"gfirst {first} fbi 0 {{dc_gain * 1e-3}}",
         "rfirst first 0 1k",
@@ -218,12 +224,17 @@ def cases():
         "offset_positive.sp": offset_deck("1 mV above the tap at the input", 1.0),
         "offset_negative.sp": offset_deck("1.5 mV below the tap at the input", -1.5),
         "offset_missing_out.sp": offset_deck("no node named out", 1.0, out=False),
-        "loop_worst_high.sp": loop_deck("the loaded loop, DC gain 1000 at code 0 and 2000 at code 63", 1000, 2000),
-        "loop_worst_low.sp": loop_deck("the loaded loop, DC gain 2000 at code 0 and 1000 at code 63", 2000, 1000),
-        "loop_inverted.sp": loop_deck("the loaded loop with its sign inverted", 1000, 2000, inverted=True),
-        "loop_no_crossover.sp": loop_deck("the loaded loop with a DC gain of 0.5", 0.5, 0.5),
-        "loop_missing_fbo.sp": loop_deck("the loaded loop ends on node feedback, not fbo", 1000, 2000,
-                                         feedback="feedback"),
+        "loop_worst_high.sp": loop_deck("the loaded loop, DC gain rising from 1000 at code 0 to 2000 at code 63",
+                                         {0: 1000, 32: 1200, 40: 1500, 63: 2000}),
+        "loop_worst_low.sp": loop_deck("the loaded loop, DC gain falling from 2000 at code 0 to 1000 at code 63",
+                                        {0: 2000, 32: 1500, 40: 1200, 63: 1000}),
+        "loop_worst_middle.sp": loop_deck("the loaded loop, DC gain highest at code 40",
+                                           {0: 1000, 32: 1500, 40: 2000, 63: 1200}),
+        "loop_inverted.sp": loop_deck("the loaded loop with its sign inverted",
+                                      {0: 1000, 32: 1200, 40: 1500, 63: 2000}, inverted=True),
+        "loop_no_crossover.sp": loop_deck("the loaded loop with a DC gain of 0.5", {0: 0.5, 32: 0.5, 40: 0.5, 63: 0.5}),
+        "loop_missing_fbo.sp": loop_deck("the loaded loop ends on node feedback, not fbo",
+                                         {0: 1000, 32: 1200, 40: 1500, 63: 2000}, feedback="feedback"),
         "psrr_known.sp": psrr_deck("40 dB at code 32 and 60 dB at code 63 below a 1 MHz pole"),
         "psrr_missing_out.sp": psrr_deck("no node named out", out=False),
         "psrr_missing_pb.sp": psrr_deck("no node named pb", pb=False),
