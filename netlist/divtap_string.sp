@@ -88,72 +88,4 @@ XDBOT1 T0 T0 VSS rppd w=2u l=12.1u
 * 36 ohm at ss, 0 C, 1.08 V on the gate, against 50 ohm allowed.
 XFOOT T0 PU VREFL VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
-* Tap wires
-* Each tap line runs about 30 um of Metal2 to its level-1 pass gate, at
-* about 0.1 fF/um, so 3 fF a tap.
-XC0 T0 VSS cparasitic c=3f
-XC1 T1 VSS cparasitic c=3f
-XC2 T2 VSS cparasitic c=3f
-XC3 T3 VSS cparasitic c=3f
-XC4 T4 VSS cparasitic c=3f
-XC5 T5 VSS cparasitic c=3f
-XC6 T6 VSS cparasitic c=3f
-XC7 T7 VSS cparasitic c=3f
-XC8 T8 VSS cparasitic c=3f
-XC9 T9 VSS cparasitic c=3f
-XC10 T10 VSS cparasitic c=3f
-XC11 T11 VSS cparasitic c=3f
-XC12 T12 VSS cparasitic c=3f
-XC13 T13 VSS cparasitic c=3f
-XC14 T14 VSS cparasitic c=3f
-XC15 T15 VSS cparasitic c=3f
-XC16 T16 VSS cparasitic c=3f
-XC17 T17 VSS cparasitic c=3f
-XC18 T18 VSS cparasitic c=3f
-XC19 T19 VSS cparasitic c=3f
-XC20 T20 VSS cparasitic c=3f
-XC21 T21 VSS cparasitic c=3f
-XC22 T22 VSS cparasitic c=3f
-XC23 T23 VSS cparasitic c=3f
-XC24 T24 VSS cparasitic c=3f
-XC25 T25 VSS cparasitic c=3f
-XC26 T26 VSS cparasitic c=3f
-XC27 T27 VSS cparasitic c=3f
-XC28 T28 VSS cparasitic c=3f
-XC29 T29 VSS cparasitic c=3f
-XC30 T30 VSS cparasitic c=3f
-XC31 T31 VSS cparasitic c=3f
-XC32 T32 VSS cparasitic c=3f
-XC33 T33 VSS cparasitic c=3f
-XC34 T34 VSS cparasitic c=3f
-XC35 T35 VSS cparasitic c=3f
-XC36 T36 VSS cparasitic c=3f
-XC37 T37 VSS cparasitic c=3f
-XC38 T38 VSS cparasitic c=3f
-XC39 T39 VSS cparasitic c=3f
-XC40 T40 VSS cparasitic c=3f
-XC41 T41 VSS cparasitic c=3f
-XC42 T42 VSS cparasitic c=3f
-XC43 T43 VSS cparasitic c=3f
-XC44 T44 VSS cparasitic c=3f
-XC45 T45 VSS cparasitic c=3f
-XC46 T46 VSS cparasitic c=3f
-XC47 T47 VSS cparasitic c=3f
-XC48 T48 VSS cparasitic c=3f
-XC49 T49 VSS cparasitic c=3f
-XC50 T50 VSS cparasitic c=3f
-XC51 T51 VSS cparasitic c=3f
-XC52 T52 VSS cparasitic c=3f
-XC53 T53 VSS cparasitic c=3f
-XC54 T54 VSS cparasitic c=3f
-XC55 T55 VSS cparasitic c=3f
-XC56 T56 VSS cparasitic c=3f
-XC57 T57 VSS cparasitic c=3f
-XC58 T58 VSS cparasitic c=3f
-XC59 T59 VSS cparasitic c=3f
-XC60 T60 VSS cparasitic c=3f
-XC61 T61 VSS cparasitic c=3f
-XC62 T62 VSS cparasitic c=3f
-XC63 T63 VSS cparasitic c=3f
-
 .ends divtap_string
