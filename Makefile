@@ -50,7 +50,7 @@ model-records: model-cards
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT)
 KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
-LEAVES := divtap_core
+LEAVES := divtap_core divtap_tree
 layout: $(LEAVES:%=build/gds/%.gds)
 
 build/gds/%.gds: scripts/layout/%.py
@@ -101,7 +101,7 @@ blocks:
 	@for deck in benches/blocks/*.sp; do echo "== $$deck"; \
 	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ *= |^length|rror') || exit 1; done
 
-# Latch-up and wide-metal rules on the drawn core
+# Latch-up and wide-metal rules on the drawn leaves
 rules: layout
 	@for cell in $(LEAVES); do $(PYTHON) scripts/rules.py build/gds/$$cell.gds $$cell --require-clean || exit 1; done
 
