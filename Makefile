@@ -50,7 +50,7 @@ model-records: model-cards
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT)
 KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
-LEAVES := divtap_core
+LEAVES := divtap_core divtap_decode
 layout: $(LEAVES:%=build/gds/%.gds)
 
 build/gds/%.gds: scripts/layout/%.py

@@ -75,20 +75,4 @@ XB5P2 B5 BSTAGE5 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.13u
 XBN5N BN5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XBN5P BN5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.18u l=0.13u
 
-* Output lines
-* Bits 0 to 4 reach gates along the whole tree, about 250 um of Metal2 at
-* 0.1 fF/um. Bit 5 drives the two level-6 gates only, about 50 um away.
-XCB0 B0 VSS cparasitic c=25f
-XCBN0 BN0 VSS cparasitic c=25f
-XCB1 B1 VSS cparasitic c=25f
-XCBN1 BN1 VSS cparasitic c=25f
-XCB2 B2 VSS cparasitic c=25f
-XCBN2 BN2 VSS cparasitic c=25f
-XCB3 B3 VSS cparasitic c=25f
-XCBN3 BN3 VSS cparasitic c=25f
-XCB4 B4 VSS cparasitic c=25f
-XCBN4 BN4 VSS cparasitic c=25f
-XCB5 B5 VSS cparasitic c=5f
-XCBN5 BN5 VSS cparasitic c=5f
-
 .ends divtap_decode
