@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq model model-cards model-records layout flow test chain signoff crossings offset300 psrr-extra blocks rules plots clean
+.PHONY: all deps seq model model-cards model-records layout lef flow test chain signoff crossings offset300 psrr-extra blocks rules plots clean
 
 all: seq model layout
 
@@ -51,11 +51,20 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT)
 KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
 LEAVES := divtap_string divtap_tree divtap_decode divtap_core
-layout: $(LEAVES:%=build/gds/%.gds)
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/divtap.gds
+
+# The analog top places the leaves' own GDS
+build/gds/divtap.gds: $(LEAVES:%=build/gds/%.gds)
 
 build/gds/%.gds: scripts/layout/%.py
 	mkdir -p $(@D)
 	$(KLAYOUT_RUN) -rd out=$@ -r $< $(KLAYOUT_END)
+
+# LEF abstract of the analog top, written by Magic from its GDS
+lef: build/lef/divtap.lef
+
+build/lef/divtap.lef: build/gds/divtap.gds scripts/write_lef.py
+	$(PYTHON) scripts/write_lef.py $< divtap $@
 
 # Sequencer through the OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -70,7 +79,7 @@ chain: deps seq layout
 	signoff sim signoff/divtap.toml chain --corner tt_1p20V_25C
 
 # Every configuration, whole, then what is still open
-signoff: deps seq model layout
+signoff: deps seq model layout lef
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -101,9 +110,9 @@ blocks:
 	@for deck in benches/blocks/*.sp; do echo "== $$deck"; \
 	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ *= |^length|rror') || exit 1; done
 
-# Latch-up and wide-metal rules on the drawn leaves
+# Latch-up and wide-metal rules on the drawn leaves and the top
 rules: layout
-	@for cell in $(LEAVES); do $(PYTHON) scripts/rules.py build/gds/$$cell.gds $$cell --require-clean || exit 1; done
+	@for cell in $(LEAVES) divtap; do $(PYTHON) scripts/rules.py build/gds/$$cell.gds $$cell --require-clean || exit 1; done
 
 # Datasheet curves
 plots: deps seq layout

@@ -14,7 +14,4 @@ xdecode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN
 * Buffer core
 * The feedback loop closes here, at the top, so that a loop-gain bench can probe it between the core pins.
 xcore SEL FB FB OUT IBIAS BIAS_EN CLAMP PU VDD VSS divtap_core
-
-* Wire load of the feedback and select routing
-xcsel SEL VSS cparasitic c=15f
 .ends divtap

@@ -13,7 +13,4 @@ xtree SEL
 xdecode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDDDEC 0 divtap_decode
 * Leave FBI and FBO apart for the loop probe
 xcore SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU VDDCORE 0 divtap_core
-
-* Wire load of the select routing, as in the top
-xcsel SEL 0 cparasitic c=15f
 .ends leaf_chain

@@ -1,4 +1,4 @@
-# divtap core layout picture
+# divtap layout picture
 import pya
 
 GDS = globals().get("gds", "build/gds/divtap_core.gds")
@@ -10,8 +10,9 @@ view.load_layout(GDS, "sg13g2")
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.zoom_fit()
-bbox = view.box()
+bbox = view.cellview(0).layout().top_cell().dbbox()
 height = int(WIDTH * bbox.height() / bbox.width())
+view.resize(WIDTH, height)
+view.zoom_box(bbox.enlarged(2.0, 2.0))
 view.save_image(PNG, WIDTH, height)
 print(f"plot_layout: wrote {PNG} ({WIDTH} x {height})")

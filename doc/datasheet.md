@@ -215,7 +215,24 @@ Every row of the specification holds at the five crossings. Two of the project's
 
 ## Simulation conditions
 
-The core is simulated as Magic's extraction of the drawn layout, with wiring capacitance and no wiring resistance. The string, tree and decode are simulated as schematics on the kit's sg13_lv, rppd, rhigh and cap_cmim models, with wire loads estimated by the kit's cparasitic beside each device group. Junction areas of the schematic devices are left to the kit's subcircuit, which computes them when `as` and `ad` are 0. The loop gain is measured by Tian's method with the loop closed at FB.
+The string, tree, decode and core are each simulated as Magic's extraction of their drawn layout, with wiring capacitance and no wiring resistance, in every row of `signoff/divtap.toml`. There the analog top joins the four extractions as a schematic, so the wires that the top draws between the leaves are not in those runs. Those wires are in the whole-macro run of `signoff/divtap_top.toml`, which extracts the top's GDS flat. The top's wiring adds about 20 fF to SEL (119 fF in the whole macro against 99 fF in the core and tree alone) and about 17 fF to PU. The loop gain is measured by Tian's method with the loop closed at FB.
+
+Each bench is a plain ngspice deck under `benches/`, and its measurement is in `benches/measure/`.
+
+| Bench | Stimulus and measurement |
+|---|---|
+| transfer | one operating point for each of the 64 codes, buffer enabled; the error of OUT against 2 VREFL + k (VREFH - VREFL) / 32 from the bench's own references |
+| offset | one operating point for each mismatch sample at code 32; the offset is OUT/2 less the selected tap, so it holds the pair, the mirror, the second stage and the divider ratio |
+| psrr | ac ripple on VDD alone (references and bias reference quiet) at codes 32 and 63; PSRR at 100 kHz, 1 MHz and 20 MHz, the worst PSRR from 100 kHz to 20 MHz with its frequency, the ripple reaching the selected tap through the pass-gate drive, and PB's worst residual against VDD over the band |
+| ripple | a 5 mV, 1 MHz ripple on VDD from 1 us at code 32; the 1 MHz part of OUT over four whole cycles from 2 to 6 us, against the ac PSRR at 1 MHz |
+| stability | the chain from its leaves with FBI and FBO apart, loop gain by Tian's method at codes 0, 32, 40 and 63; phase margin, crossover and open-loop gain (the loop gain plus the divider's 6 dB) at each code |
+| settling | code 0 to 63 at 1 us, every bit at once; the time after which OUT stays within 0.5 LSB of its value 3 us after the step, and the 20 to 80% slope |
+| glitch | code 31 to 32 at 1 us and back at 3 us; the area of OUT outside the band between its old and new levels over 1.5 us after each edge, the peak overshoot past the new level at each edge, and VDDQ's droop over the microsecond after the first change |
+| wake | the sequencer in Icarus, EN rising at code 63; EN to READY, OUT's error when READY rises, the time at which PB comes within 10 mV of its final value, and the IBIAS pin current once awake |
+| chain | the sequencer in the run; wake at code 63, steps to codes 0, 32 and 21, power-down at 5.6 us; the worst error at check points 10 ns before each change (OUT at 0 V in power-down), EN to READY and the pin current |
+| supply | the chain from its leaves with the decode and the core on separate VDD sources, code 63, powered down at 3 us; active current and power-down current of each group, with the reference currents counted at both pins (the string current counts twice) |
+| noise | .noise on the static chain at codes 32 and 63, with the sequencer left out, since ngspice has no periodic noise analysis; an estimate |
+| string_taps, tree_path, decode_skew | the leaves alone in their own configurations: the worst tap against the ideal ladder, the path from tap 63 to SEL at code 63, and the B to BN skew of every bit and edge with the extracted tree as the load |
 
 ## Not met or not characterised
 
