@@ -118,7 +118,8 @@ rules: layout
 plots: deps seq layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plot_datasheet.py
-	$(KLAYOUT_RUN) -rd png=doc/plots/core_layout.png -r scripts/layout/plot_layout.py $(KLAYOUT_END)
+	$(KLAYOUT_RUN) -rd png=doc/plots/core_layout.png -rd width=450 -r scripts/layout/plot_layout.py $(KLAYOUT_END)
+	$(KLAYOUT_RUN) -rd gds=build/gds/divtap.gds -rd png=doc/plots/macro_layout.png -rd width=450 -r scripts/layout/plot_layout.py $(KLAYOUT_END)
 
 clean:
 	rm -rf build

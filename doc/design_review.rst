@@ -4,13 +4,17 @@ Design review
 The plan was read by reviewers who had only the specification and the plan. Each
 finding below was worked through a concrete case, accepted, and fixed in the plan.
 Findings R1 to R10 came before design, R11 to R15 from the first circuit's
-measurements, and R16 to R20 from a review of the revised plan. The last column
+measurements, R16 to R20 from a review of the revised plan, R21 to R25 from the
+signed-off core run as a new user would run it, and R26 to R30 from a review of
+the plan's amplifier revision. The last column
 names the bench, and where it prints its figure, or the run that covers the case.
 
-Figures quoted in this table come from ``signoff run signoff/divtap.toml`` and
-``signoff run signoff/divtap_core.toml`` on 2026-12-25, with the core drawn and
-simulated extracted and the string, tree and decode as schematics with estimated
-wire loads, unless the entry names another run.
+Figures quoted in R1 to R20 and C1 come from ``signoff run signoff/divtap.toml``
+and ``signoff run signoff/divtap_core.toml`` on 2026-12-25, with the core drawn
+and simulated extracted and the string, tree and decode as schematics with
+estimated wire loads, unless the entry names another run. From R21 on, each
+entry names the run that gave its figures. C2 records what moved when the string,
+tree and decode were drawn and simulated extracted as well.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +103,14 @@ wire loads, unless the entry names another run.
      - the CI log of each landing (fresh clone, 2026-12-25: 338 s on 8 cores,
        faults 161 s)
    * - R10
-     - When the tree's path changes, the inner nodes dump their charge on the
-       output node, giving 5 to 34 LSB ns for a code 31 to 32 step.
+     - When the tree's path changes, the inner nodes were expected to dump their
+       charge on the output node, giving 5 to 34 LSB ns for a code 31 to 32
+       step.
      - minor (stretch)
-     - None inside a plain binary tree; the stretch row is printed as a miss
-       (18.3 to 24.7 LSB ns).
-     - glitch at codes 31 to 32 and back (``area_lsb_ns``)
+     - The diagnosis was wrong (R23): OUT hardly moves in the first 10 ns, and
+       the area is the loop's overshoot of the new level. The stretch row is
+       printed as a miss.
+     - glitch at codes 31 to 32 and back (``area_lsb_ns``, ``overshoot_lsb``)
    * - R11
      - Above a few MHz PB followed the IBIAS pin's node, which the pin's 1 pF
        of routing pulls towards ground, so the PSRR fell to 11.1 dB near
@@ -178,6 +184,95 @@ wire loads, unless the entry names another run.
      - minor
      - The divider is 99 kohm.
      - stability at code 63
+   * - R21
+     - The faults pb_cap_to_vss and divider_unit_length rebuilt the layout side
+       by side, and the kit's PCell library writes each preprocessed module to
+       the temporary folder under a fixed name and deletes it after loading, so
+       one KLayout run lost a file that the other was loading and CI ended
+       SIGNOFF FAIL.
+     - blocking
+     - Every KLayout run of the project gets its own temporary folder
+       (``KLAYOUT_RUN`` in the Makefile). Six ``make layout`` runs at once in
+       separate clones, three rounds, twice: 0 failures in 36 with the fix, 3 in
+       36 with a shared folder (note: KLayout runs at once lose the kit's
+       PCells).
+     - the faults in ``.ci/run``; six concurrent layout builds, recorded once
+   * - R22
+     - The stability bench measured codes 0 and 63 only, but the phase margin is
+       lowest at mid-range, where the string's source impedance at SEL peaks.
+     - minor
+     - The stability bench measures codes 0, 32, 40 and 63. At ff it gives 65.9,
+       61.6, 61.5 and 63.7 degrees (``signoff sim signoff/divtap.toml stability
+       --corner ff_1p32V_100C``, string, tree and decode as schematics).
+     - stability prints ``pm_deg`` and ``pm_codeK_deg`` at the four codes; its
+       unit test has a loop whose worst code is in the middle
+   * - R23
+     - The glitch diagnosis of R10 was wrong. OUT moves by at most 0.03 LSB in
+       the first 10 ns after the 31 to 32 change at ff; the area is the loop's
+       overshoot of the new level about 250 to 320 ns after the edge.
+     - minor (stretch)
+     - README, datasheet and R10 corrected. The glitch bench prints the peak
+       overshoot past the new level at each edge, 0.086 LSB rising and 0.137 LSB
+       falling for a 1 LSB step at ff. The amplifier revision aims at a step
+       without overshoot.
+     - glitch prints ``overshoot_up_lsb``, ``overshoot_down_lsb`` and
+       ``overshoot_lsb``; unit tests with a known answer, both orders and
+       garbled input
+   * - R24
+     - At ss with worst-case passives, 1.08 V and 100 C, a crossing that the
+       ranges allow and the project did not run, PB settles in 331 ns against
+       the project's 300 ns. OUT is within 0.051 LSB at READY.
+     - minor
+     - The crossing joins ``make crossings``. Three attempts on the arrival
+       detector (a larger integrating capacitor, and a resistor leak of two
+       values) recovered that crossing but pushed other corners to 300 to
+       400 ns, so the circuit is unchanged and the row is listed as missed in
+       signoff/pending (note: PB settling at ss, 1.08 V, 100 C with worst-case
+       passives).
+     - ``make crossings`` (wake, ``pb_settle_ns``)
+   * - R25
+     - At code 63 the PSRR collapses at low supply and high temperature,
+       because the output source, with 0.19 V across it, leaves saturation
+       (36.2 dB at 100 kHz and 15.4 dB at 1.9 MHz at ss, 1.08 V, 100 C).
+     - major
+     - The amplifier revision, which follows.
+     - psrr at code 63; ``make crossings``
+   * - R26
+     - Raising the mirror pole by current alone lifts the mirror's overdrive and
+       leaves the pair's output-side device out of saturation at ff, 100 C,
+       code 63, and the tail with about 0.1 V at ss, 0 C.
+     - major
+     - The amplifier revision, which follows: the mirror changes shape at the
+       same gate area.
+     - stability and offset at every corner and crossing
+   * - R27
+     - A wider output source on PB couples OUT into PB through its gate-drain
+       capacitance, so a code step lifts PB and cuts the tail's current.
+     - major
+     - The amplifier revision, which follows: the output source gets a gate
+       line of its own.
+     - settling at ss, both directions; psrr prints each line's residual
+   * - R28
+     - Every device on PB runs at PA's inversion coefficient, so a low-inversion
+       output source on PB makes the line's gate charge too large for the wake.
+     - major
+     - The amplifier revision, which follows: separate lines and the wake
+       written as a charge budget.
+     - wake at every corner and crossing
+   * - R29
+     - A source at a low inversion coefficient leaks a large part of its on
+       current with its gate at VDD.
+     - major
+     - The amplifier revision, which follows: a PMOS switch in series with the
+       output source and the tail.
+     - supply at ff
+   * - R30
+     - A 2% overshoot still leaves 1.5 to 4 LSB ns of glitch area, and the VDDQ
+       droop at the major carry adds a term that stays at any phase margin.
+     - major for the revision's aim
+     - The amplifier revision, which follows: overshoot target 0.4%, and the
+       glitch bench prints the overshoot and droop terms apart.
+     - glitch at every corner
    * - C1
      - Rows that the specification sets on the extracted core (PSRR at 100 kHz,
        phase margin) were judged on schematics, so layout capacitance or an LVS

@@ -89,24 +89,25 @@ These commands do all the set-up on a fresh machine with the EDA tools that the 
 | Command | What it does |
 |---|---|
 | `make model` | compiles the Verilog-A model into `build/model/divtap.osdi` with OpenVAF |
-| `make layout` | draws the core from the kit's PCells into `build/gds/divtap_core.gds` (`scripts/layout/divtap_core.py`) |
+| `make layout` | draws the string, tree, decode and core from the kit's PCells into `build/gds/` (`scripts/layout/divtap_<leaf>.py`), then places them into the analog top, `build/gds/divtap.gds` (`scripts/layout/divtap.py`) |
+| `make lef` | writes the top's LEF abstract, `build/lef/divtap.lef`, with Magic from its GDS (`scripts/write_lef.py`) |
 | `make chain` | runs the whole chain (wake, code steps, power-down, with the sequencer in Icarus) at the typical corner and prints its results |
 | `make flow` | takes the sequencer through the OpenROAD flow into `build/flow/` and prints its routing violations and its worst slack at the slow and fast corners |
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (`build/gds/divtap_core.gds`) and prints each violation with its place in um |
+| `make rules` | measures LU.b and the wide-metal spacing rules on every drawn leaf and on the top and prints each violation with its place in um |
 
 Longer runs stay outside CI, and their results are recorded in the datasheet: `make model-cards` (the model fitted at the three corners into `model/cards/`), `make model-records` (every code step and the absolute error over 300 mismatch samples, by the model), `make crossings` (corner crossings), `make offset300 CORNER=...` (300 mismatch samples at one corner), `make psrr-extra` (PSRR with 5 pF on the IBIAS pin and with the core and decode supplies rippled apart), `make blocks` (block checking decks) and `make plots` (the datasheet curves and the layout picture).
 
-`.ci/run` installs the packages it uses, builds the sequencer, the model and the layout, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+`.ci/run` installs the packages it uses, builds the sequencer, the model, the layout and the LEF, runs `make test` and `make rules`, and then `make signoff`, which runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block: `divtap_string`, `divtap_tree` (typed out by `gen_tree.py`), `divtap_decode`, `divtap_core` with `divtap_bias`, `divtap_amp`, `divtap_divider` and `divtap_clamp`; the analog top `divtap` and the mixed top `divtap_macro` |
-| `scripts/layout/` | the core's layout script and the script that draws its picture |
-| `scripts/` | the rule script (`rules.py`) and the datasheet plots |
+| `scripts/layout/` | one layout script a leaf, the analog top's assembly script, and the script that draws the layout pictures |
+| `scripts/` | the rule script (`rules.py`), the LEF writer (`write_lef.py`) and the datasheet plots |
 | `rtl/` | `divtap_seq.sv`, the wake sequencer |
 | `model/` | `divtap.va`, the Verilog-A model of the analog top, and its fitted cards, one a corner, in `cards/` |
 | `benches/` | one ngspice deck a row of the specification, and the shared bench sources in `benches/include/` |
@@ -116,6 +117,6 @@ Longer runs stay outside CI, and their results are recorded in the datasheet: `m
 | `benches/measure/` | the measurement code shared by the benches and their unit tests |
 | `benches/crossings/` | the corner crossings run outside CI (`make crossings`) |
 | `benches/psrr_extra/` | the PSRR benches with 5 pF on the pin and with split supplies, outside CI (`make psrr-extra`) |
-| `signoff/` | the two configurations, the copy of the locked limits, and the pending list |
+| `signoff/` | the configurations (the specification's rows, each leaf alone, the analog top), the copy of the locked limits, and the pending list |
 | `tests/` | unit tests of the measurement code and the rule script; inputs written for them are in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table and notes on design failures |
