@@ -65,7 +65,7 @@ The active, power-down and offset rows are also run at every corner. The core's 
 
 The sequencer's routing and slack rows come from `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
 
-The glitch row is a stretch row. A plain binary tree dumps the charge of its inner nodes on the output when the path changes, and no attempt has been spent on it.
+The glitch row is a stretch row. The tree's switching is not what fills it: at ff OUT moves by at most 0.03 LSB in the first 10 ns after the 31 to 32 change. The area is the loop's overshoot of the new level, which peaks 250 to 320 ns after each edge (the glitch bench prints the peak past the new level at each edge), and the VDDQ droop at the major carry moves area between the two edges. The amplifier revision that follows this release aims at a code step without overshoot.
 
 ## Sign-off
 

@@ -236,7 +236,7 @@ Each bench is a plain ngspice deck under `benches/`, and its measurement is in `
 
 ## Not met or not characterised
 
-- The glitch area is a stretch row and is missed by a plain binary tree (18.3 to 24.7 LSB ns).
+- The glitch area is a stretch row and is missed. The area is the loop's overshoot of the new level after a 1 LSB step, not the tree's charge (see Electrical characteristics).
 - At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
 - The model's mismatch record (Using the Verilog-A model) reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
 - signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
