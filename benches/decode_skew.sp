@@ -23,7 +23,7 @@ rcode5 code5_src code5 200
 xdecode code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
 + vdd 0 divtap_decode
 
-* Load B and BN with the tree's gates, its taps fed from the references through the string
+* Load B and BN with the tree, its taps fed from the references through the string
 xstring vrefh vrefl vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38
 + t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59
@@ -32,21 +32,6 @@ xtree sel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
 + t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0
 + b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 0 divtap_tree
-
-* Add the tree's wiring, which its schematic leaves out
-* Lines 0 to 4 cross the tree on about 250 um of Metal2 at 0.1 fF/um, line 5 on about 50 um.
-cwire_b0 b0 0 25f
-cwire_bn0 bn0 0 25f
-cwire_b1 b1 0 25f
-cwire_bn1 bn1 0 25f
-cwire_b2 b2 0 25f
-cwire_bn2 bn2 0 25f
-cwire_b3 b3 0 25f
-cwire_bn3 bn3 0 25f
-cwire_b4 b4 0 25f
-cwire_bn4 bn4 0 25f
-cwire_b5 b5 0 5f
-cwire_bn5 bn5 0 5f
 
 .include $ROOT/benches/measure/decode_skew.sp
 .end

@@ -9,7 +9,11 @@
 * track the NMOS from ss at 0 C to ff at 100 C. With L 0.25 um there, the
 * B to BN skew reached 80 ps at those corners.
 * The BN inverter is smaller than the second B inverter, so its single
-* edge lands with the two-stage B edge.
+* edge lands with the two-stage B edge. The line drivers are sized for the
+* extracted tree, whose lines carry 49 fF of wiring on bit 0 down to 22 fF
+* on bit 4, most of it to VSS shields. Each driver's PMOS is 1.1 to
+* 1.9 times its NMOS, set so that both edges of B land within 25 ps of
+* BN's at tt, ss and ff.
 
 * Inverter supply VDDQ
 * 150 kohm of rppd and 10 pF of cmim put the pole near 110 kHz, and under 300 kHz at ff, so VDD
@@ -29,50 +33,51 @@ XCQ4 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XB0P1 BSTAGE0 CODE0 VDDQ VDDQ sg13_lv_pmos w=0.75u l=0.25u
 XB0N2 B0 BSTAGE0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XB0P2 B0 BSTAGE0 VDDQ VDDQ sg13_lv_pmos w=0.8u l=0.13u
+XB0P2 B0 BSTAGE0 VDDQ VDDQ sg13_lv_pmos w=1.04u l=0.13u
 XBN0N BN0 CODE0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XBN0P BN0 CODE0 VDDQ VDDQ sg13_lv_pmos w=0.75u l=0.13u
+XBN0P BN0 CODE0 VDDQ VDDQ sg13_lv_pmos w=0.94u l=0.13u
 
 * Bit 1, 16 level-2 gates on each line
 XB1N1 BSTAGE1 CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB1P1 BSTAGE1 CODE1 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB1N2 B1 BSTAGE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB1P2 B1 BSTAGE1 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
+XB1P2 B1 BSTAGE1 VDDQ VDDQ sg13_lv_pmos w=0.56u l=0.13u
 XBN1N BN1 CODE1 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
-XBN1P BN1 CODE1 VDDQ VDDQ sg13_lv_pmos w=0.53u l=0.13u
+XBN1P BN1 CODE1 VDDQ VDDQ sg13_lv_pmos w=0.61u l=0.13u
 
 * Bit 2, 8 level-3 gates on each line
 XB2N1 BSTAGE2 CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB2P1 BSTAGE2 CODE2 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB2N2 B2 BSTAGE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB2P2 B2 BSTAGE2 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
+XB2P2 B2 BSTAGE2 VDDQ VDDQ sg13_lv_pmos w=0.58u l=0.13u
 XBN2N BN2 CODE2 VSS VSS sg13_lv_nmos w=0.32u l=0.13u
-XBN2P BN2 CODE2 VDDQ VDDQ sg13_lv_pmos w=0.53u l=0.13u
+XBN2P BN2 CODE2 VDDQ VDDQ sg13_lv_pmos w=0.59u l=0.13u
 
 * Bit 3, 4 level-4 gates on each line
 XB3N1 BSTAGE3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB3P1 BSTAGE3 CODE3 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
 XB3N2 B3 BSTAGE3 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB3P2 B3 BSTAGE3 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
+XB3P2 B3 BSTAGE3 VDDQ VDDQ sg13_lv_pmos w=0.54u l=0.13u
 XBN3N BN3 CODE3 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
-XBN3P BN3 CODE3 VDDQ VDDQ sg13_lv_pmos w=0.42u l=0.13u
+XBN3P BN3 CODE3 VDDQ VDDQ sg13_lv_pmos w=0.44u l=0.13u
 
 * Bit 4, 2 level-5 gates on each line
 XB4N1 BSTAGE4 CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB4P1 BSTAGE4 CODE4 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
-XB4N2 B4 BSTAGE4 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB4P2 B4 BSTAGE4 VDDQ VDDQ sg13_lv_pmos w=0.5u l=0.13u
+XB4N2 B4 BSTAGE4 VSS VSS sg13_lv_nmos w=0.38u l=0.13u
+XB4P2 B4 BSTAGE4 VDDQ VDDQ sg13_lv_pmos w=0.54u l=0.13u
 XBN4N BN4 CODE4 VSS VSS sg13_lv_nmos w=0.26u l=0.13u
-XBN4P BN4 CODE4 VDDQ VDDQ sg13_lv_pmos w=0.42u l=0.13u
+XBN4P BN4 CODE4 VDDQ VDDQ sg13_lv_pmos w=0.41u l=0.13u
 
 * Bit 5, 1 level-6 gate on each line
-* The BN inverter is at minimum width here, so the second B inverter
-* stays at the bit 3 size to bring the B edge forward to it.
-XB5N1 BSTAGE5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XB5P1 BSTAGE5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.25u
-XB5N2 B5 BSTAGE5 VSS VSS sg13_lv_nmos w=0.35u l=0.13u
-XB5P2 B5 BSTAGE5 VDDQ VDDQ sg13_lv_pmos w=0.4u l=0.13u
-XBN5N BN5 CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XBN5P BN5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.18u l=0.13u
+* B5 has a VSS shield on both sides (22 fF) and BN5 on one (14 fF), so
+* the second B inverter is the largest after bit 0's. Its first inverter
+* has bit 0's size, since the minimum one left B5 up to 100 ps late at ss.
+XB5N1 BSTAGE5 CODE5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XB5P1 BSTAGE5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.75u l=0.25u
+XB5N2 B5 BSTAGE5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XB5P2 B5 BSTAGE5 VDDQ VDDQ sg13_lv_pmos w=0.9u l=0.13u
+XBN5N BN5 CODE5 VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+XBN5P BN5 CODE5 VDDQ VDDQ sg13_lv_pmos w=0.45u l=0.13u
 
 .ends divtap_decode

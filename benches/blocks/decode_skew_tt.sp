@@ -38,20 +38,21 @@ XTREE sel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57
 + t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 0 divtap_tree
 
-* Add the tree's wiring, which its schematic leaves out
-* Lines 0 to 4 cross the tree on about 250 um of Metal2 at 0.1 fF/um, line 5 on about 50 um.
-CWIRE_B0 b0 0 25f
-CWIRE_BN0 bn0 0 25f
-CWIRE_B1 b1 0 25f
-CWIRE_BN1 bn1 0 25f
-CWIRE_B2 b2 0 25f
-CWIRE_BN2 bn2 0 25f
-CWIRE_B3 b3 0 25f
-CWIRE_BN3 bn3 0 25f
-CWIRE_B4 b4 0 25f
-CWIRE_BN4 bn4 0 25f
-CWIRE_B5 b5 0 5f
-CWIRE_BN5 bn5 0 5f
+* Stand in for the tree's wiring, which its schematic leaves out
+* Each line's total from Magic's extraction of the drawn tree, lumped to VSS, since the
+* VSS shields between a bit's lines leave at most 4.4 fF between B and BN.
+CWIRE_B0 b0 0 49f
+CWIRE_BN0 bn0 0 49f
+CWIRE_B1 b1 0 38f
+CWIRE_BN1 bn1 0 37f
+CWIRE_B2 b2 0 32f
+CWIRE_BN2 bn2 0 31f
+CWIRE_B3 b3 0 27f
+CWIRE_BN3 bn3 0 26f
+CWIRE_B4 b4 0 22f
+CWIRE_BN4 bn4 0 22f
+CWIRE_B5 b5 0 22f
+CWIRE_BN5 bn5 0 14f
 
 .control
 set num_threads=1

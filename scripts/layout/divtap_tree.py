@@ -24,6 +24,7 @@ TRACK_PITCH = 0.7
 RING = 0.5           # tie ring and strip width
 FINGER_WIDTH = {1: 0.5, 2: 0.5, 3: 1.0, 4: 1.0, 5: 1.0, 6: 1.0}
 GATE_REACH = 1.33    # gate strap offset from the pair's middle
+LINE_REACH = 0.5     # line end past the last gate strap
 
 # Block outline
 LEFT_EDGE = -3.0
@@ -140,14 +141,29 @@ def pair(level, index, jog_y, base, lines):
     return middle, out_y
 
 
-def track(net, y):
-    box("Metal3", LEFT_EDGE, y - TRACK / 2, RING_RIGHT, y + TRACK / 2)
+def track(net, y, end):
+    box("Metal3", LEFT_EDGE, y - TRACK / 2, end, y + TRACK / 2)
     label("Metal3", net, LEFT_EDGE, y - TRACK / 2, LEFT_EDGE + 0.5, y + TRACK / 2)
 
 
+# Shield lines
+# A VSS line on Metal3 between two lines, taken down to the tie ring at its ends.
+def shield(y, end):
+    ends = [RING_LEFT + RING / 2]
+    if end > RING_RIGHT - RING:
+        ends.append(RING_RIGHT - RING / 2)
+        end = ends[-1] + 0.15
+    box("Metal3", ends[0] - 0.15, y - TRACK / 2, end, y + TRACK / 2)
+    for x in ends:
+        via("Metal1", "Metal3", x, y)
+        box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 # Rows
-# Each level sits under a tie strip: input jogs, the devices, the gate straps, then its BN and B
-# lines. A node's Metal2 runs down from its device to the jog of the next level.
+# Each level sits under a tie strip: input jogs, the devices, the gate straps, then its BN line,
+# a VSS shield and its B line. A node's Metal2 runs down from its device to the jog of the next
+# level. B and BN of a bit swing against each other, so the shield takes their mutual capacitance
+# to VSS, and both lines end just past the level's last gate strap.
 def build():
     strip_top = RING_TOP
     strips = []
@@ -158,10 +174,11 @@ def build():
         width = FINGER_WIDTH[level]
         base = jog_y - 0.6 - width
         bn_y = base - 1.25
-        sel_y = bn_y - TRACK_PITCH
-        b_y = bn_y - TRACK_PITCH * (2 if level == LEVELS else 1)
-        track(f"BN{level - 1}", bn_y)
-        track(f"B{level - 1}", b_y)
+        b_y = bn_y - 2 * TRACK_PITCH
+        end = node_x(level, (TAPS >> level) - 1) + GATE_REACH + LINE_REACH
+        track(f"BN{level - 1}", bn_y, end)
+        shield(bn_y - TRACK_PITCH, end)
+        track(f"B{level - 1}", b_y, end)
 
         # Bring each child down to its jog
         for x, y in outputs.values():
@@ -172,14 +189,17 @@ def build():
         outputs = {index: pair(level, index, jog_y, base, (bn_y, b_y)) for index in range(TAPS >> level)}
         strip_top = b_y - 0.5
 
-    # SEL leaves the root to the right edge between BN5 and B5
-    # The line starts left of both gate straps, so that B5 and BN5 couple to it alike.
+    # SEL leaves the root to the right edge below B5, under a VSS shield along its whole length
+    # Its Metal2 crosses BN5 and B5 once each, and the line starts left of both gate straps.
+    # Without the shield past the end of B5, SEL couples to B4 alone, a level higher.
     ((sel_x, sel_out),) = outputs.values()
+    sel_y = b_y - 2 * TRACK_PITCH
+    shield(b_y - TRACK_PITCH, RIGHT_EDGE)
     box("Metal2", sel_x - STRAP / 2, sel_y - 0.1, sel_x + STRAP / 2, sel_out + 0.1)
     via("Metal2", "Metal3", sel_x, sel_y)
     box("Metal3", sel_x - GATE_REACH - 0.7, sel_y - TRACK / 2, RIGHT_EDGE, sel_y + TRACK / 2)
     label("Metal3", "SEL", RIGHT_EDGE - 0.5, sel_y - TRACK / 2, RIGHT_EDGE, sel_y + TRACK / 2)
-    bottom = strip_top
+    bottom = sel_y - 0.5
     strips.append((bottom - RING, bottom))
 
     # Close the tie ring, with a strip above every level
