@@ -100,8 +100,9 @@ tree and decode were drawn and simulated extracted as well.
      - One operating point an offset sample, short transients, faults aimed at
        short rows. The divider fault reruns the model bench, about 90 s of one
        thread a corner, because its row's figure comes from the model.
-     - the CI log of each landing (fresh clone, 2026-12-25: 338 s on 8 cores,
-       faults 161 s)
+     - the CI log of each landing (fresh clone, 2026-12-25: 863 s on 8 cores
+       with four drawn leaves and the top, faults 353 s, the longest run the
+       model bench at ss, about 205 s)
    * - R10
      - When the tree's path changes, the inner nodes were expected to dump their
        charge on the output node, giving 5 to 34 LSB ns for a code 31 to 32
@@ -202,17 +203,18 @@ tree and decode were drawn and simulated extracted as well.
        lowest at mid-range, where the string's source impedance at SEL peaks.
      - minor
      - The stability bench measures codes 0, 32, 40 and 63. At ff it gives 65.9,
-       61.6, 61.5 and 63.7 degrees (``signoff sim signoff/divtap.toml stability
-       --corner ff_1p32V_100C``, string, tree and decode as schematics).
+       61.5, 61.5 and 63.6 degrees (CI run of 2026-12-25, four leaves
+       extracted); the row's worst is 61.5 degrees at code 40.
      - stability prints ``pm_deg`` and ``pm_codeK_deg`` at the four codes; its
        unit test has a loop whose worst code is in the middle
    * - R23
-     - The glitch diagnosis of R10 was wrong. OUT moves by at most 0.03 LSB in
-       the first 10 ns after the 31 to 32 change at ff; the area is the loop's
-       overshoot of the new level about 250 to 320 ns after the edge.
+     - The glitch diagnosis of R10 was wrong. OUT moves by at most 0.04 LSB in
+       the first 10 ns after either change at any corner; the area is the
+       loop's overshoot of the new level, which peaks 230 to 350 ns after the
+       edge (glitch waveforms of the CI run of 2026-12-25).
      - minor (stretch)
      - README, datasheet and R10 corrected. The glitch bench prints the peak
-       overshoot past the new level at each edge, 0.086 LSB rising and 0.137 LSB
+       overshoot past the new level at each edge, 0.076 LSB rising and 0.154 LSB
        falling for a 1 LSB step at ff. The amplifier revision aims at a step
        without overshoot.
      - glitch prints ``overshoot_up_lsb``, ``overshoot_down_lsb`` and
@@ -284,3 +286,17 @@ tree and decode were drawn and simulated extracted as well.
        margin row (60.0 degrees at ff).
      - ``signoff run signoff/divtap_core.toml``; a planted layout fault that
        LVS catches
+   * - C2
+     - The string, tree and decode were simulated as schematics with wire-load
+       estimates. The drawn tree put 21 to 47 fF on each B and BN line, most of
+       it between a bit's own two lines, against estimates of 5 to 25 fF, and
+       the decode's skew row then read 311 to 830 ps.
+     - major
+     - Every leaf is drawn, checked alone (DRC, LVS and one row) and simulated
+       extracted in every row; a VSS line between each bit's lines and beside
+       SEL; wider line drivers (skew 19 to 21 ps). The analog top is assembled,
+       with DRC, LVS, its LEF and the absolute error on the whole macro
+       extracted (0.189 LSB at ff). The figures that moved are in the note
+       Figures once the string, tree and decode were extracted.
+     - ``signoff run`` on each leaf's configuration and on
+       ``signoff/divtap_top.toml``; ``make rules`` on every GDS

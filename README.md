@@ -19,31 +19,31 @@ The divtap datasheet is the user guide: ports, operating conditions, the figures
 
 ## Results
 
-Every figure below comes from `signoff run signoff/divtap.toml` and `signoff run signoff/divtap_core.toml` on 2026-12-25. The core (bias, amplifier, divider, clamp and their control inverters) is drawn and simulated extracted, with its wiring capacitance from Magic. The string, tree and decode are simulated as schematics with estimated wire loads. The model row comes from the model bench at each corner, which fits the Verilog-A model from block runs and runs it and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
+Every figure below comes from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-25 (the CI run, 863 s on 8 cores). The string, tree, decode and core are each drawn and simulated as Magic's extraction of their layout, with wiring capacitance, joined by the analog top's schematic. The whole macro, extracted flat from the top's GDS with the wires between the leaves, gives the same absolute error (0.189 LSB at ff, `signoff/divtap_top.toml`). The model row comes from the model bench at each corner, which runs the Verilog-A model and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.106 LSB | tt | met, extracted core |
-| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.222 LSB | ff | met, extracted core |
-| Absolute error over all 64 codes | at most 0.4 LSB | 0.189 LSB | ff | met, extracted core |
-| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 1.94 mV | tt | met, extracted core |
-| PSRR at 100 kHz, code 32 | at least 40 dB | 46.8 dB | ff | met, extracted core |
-| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 25.7 dB | ss | met, extracted core |
-| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.010 dB | tt | met, extracted core |
-| Phase margin into 2 pF, codes 0 and 63 | at least 55 deg | 63.7 deg | ff | met, extracted core |
-| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.71 us | ss | met, extracted core |
-| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 24.7 LSB ns | ff | missed, extracted core |
-| EN to READY | at most 2 us | 1.905 us | all | met, extracted core |
-| OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met, extracted core |
-| Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met, extracted core |
-| Power-down current, sequencer excluded | at most 200 nA | 107.7 nA | ff | met, extracted core |
-| Model against the transistors, worst code | within 0.25 LSB | 0.0073 LSB | ff | met, model against the extracted core |
+| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.106 LSB | tt | met |
+| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.221 LSB | ff | met |
+| Absolute error over all 64 codes | at most 0.4 LSB | 0.189 LSB | ff | met, also on the whole macro extracted |
+| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 1.59 mV | tt | met |
+| PSRR at 100 kHz, code 32 | at least 40 dB | 47.0 dB | ff | met |
+| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 25.7 dB | ss | met |
+| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.009 dB | tt | met |
+| Phase margin into 2 pF, codes 0, 32, 40 and 63 | at least 55 deg | 61.5 deg (code 40) | ff | met |
+| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.71 us | ss | met |
+| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 27.6 LSB ns | ff | missed |
+| EN to READY | at most 2 us | 1.905 us | all | met |
+| OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met |
+| Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met |
+| Power-down current, sequencer excluded | at most 200 nA | 112.3 nA | ff | met |
+| Model against the transistors, worst code | within 0.25 LSB | 0.0072 LSB | ff | met, model against the extracted leaves |
 | Sequencer testbench around the model | 0 failures | 0 failures | tt | met, model (typical card) and Icarus |
 | Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
 | Sequencer routed through the kit's OpenROAD flow | 0 violations | 0 | | met, routed block |
 | Sequencer slack with a 5% derate, slow and fast corners | at least 0 ns | 0.129 ns | fast | met, routed block |
 
-The configuration adds rows of the project's own from the design review, all met on the extracted core at every corner:
+The configuration adds rows of the project's own from the design review, all met on the extracted leaves at every corner:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
@@ -51,27 +51,39 @@ The configuration adds rows of the project's own from the design review, all met
 | PB settled within 10 mV after EN | at most 300 ns | 157 ns | ff |
 | Worst PSRR from 100 kHz to 20 MHz, codes 32 and 63 | at least 20 dB | 20.6 dB | ss |
 | Worst residual of PB against VDD over the same band | at most -30 dB | -34.6 dB | ss |
-| PSRR at 100 kHz with margin | at least 43 dB | 46.8 dB | ff |
-| Open-loop gain at codes 0 and 63 | at least 60 dB | 60.4 dB | ff |
+| PSRR at 100 kHz with margin | at least 43 dB | 47.0 dB | ff |
+| Open-loop gain at codes 0, 32, 40 and 63 | at least 60 dB | 60.4 dB | ff |
 | Systematic input offset | within 0.3 mV | 0.11 mV | ff |
 | Absolute error with margin | at most 0.3 LSB | 0.189 LSB | ff |
-| Offset, 30 samples, with margin | within 2.3 mV | 1.96 mV | ss |
-| Decode power-down current | at most 80 nA | 40.9 nA | ff |
+| Offset, 30 samples, with margin | within 2.3 mV | 1.61 mV | ss |
+| Decode power-down current | at most 80 nA | 45.5 nA | ff |
 | Output noise, 100 Hz to 100 MHz, code 32 (estimate from .noise) | at most 940 uV | 212 uV | ff |
 
-Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.186 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.047 us of the transistors' (ss, 0.665 us against 0.712 us) against a limit of 0.1 us.
+Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.186 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.046 us of the transistors' (ss, 0.665 us against 0.711 us) against a limit of 0.1 us.
 
-The active, power-down and offset rows are also run at every corner. The core's own configuration (kind analog) passes DRC and LVS, and the core alone, with SEL fed through an rppd that stands in for the tree, has a phase margin of 60.0 degrees at ff. The project's rule script finds no LU.b or wide-metal violation on the core (`make rules`).
+The active, power-down and offset rows are also run at every corner.
+
+Each leaf has a configuration of its own (kind analog) that passes the kit's DRC and LVS and holds one row on the leaf alone, and the analog top has one that passes DRC, LVS and the LEF check on the whole macro:
+
+| Configuration | Row | Limit | Worst figure | Corner |
+|---|---|---|---|---|
+| `signoff/divtap_string.toml` | worst tap against the ideal ladder, at OUT | at most 0.1 LSB | 0.085 LSB | ff |
+| `signoff/divtap_tree.toml` | path from tap 63 to SEL at code 63 | at most 150 kohm | 53.9 kohm | ss |
+| `signoff/divtap_decode.toml` | B to BN skew, every bit and edge, extracted tree as the load | at most 50 ps | 21.3 ps | ff |
+| `signoff/divtap_core.toml` | phase margin of the core alone, SEL through an rppd stand-in for the tree | at least 55 deg | 60.0 deg | ff |
+| `signoff/divtap_top.toml` | absolute error over all 64 codes, whole macro extracted | at most 0.4 LSB | 0.189 LSB | ff |
+
+The macro measures 247.15 by 565.40 um (0.140 mm2). `make layout` builds its GDS and `make lef` its LEF abstract; neither is committed. The project's rule script finds no LU.b or wide-metal violation on any leaf or on the top (`make rules`).
 
 The sequencer's routing and slack rows come from `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
 
-The glitch row is a stretch row. The tree's switching is not what fills it: at ff OUT moves by at most 0.03 LSB in the first 10 ns after the 31 to 32 change. The area is the loop's overshoot of the new level, which peaks 250 to 320 ns after each edge (the glitch bench prints the peak past the new level at each edge), and the VDDQ droop at the major carry moves area between the two edges. The amplifier revision that follows this release aims at a code step without overshoot.
+The glitch row is a stretch row. The tree's switching is not what fills it: OUT moves by at most 0.04 LSB in the first 10 ns after either change at any corner. The area is the loop's overshoot of the new level, which peaks 230 to 350 ns after each edge (the glitch bench prints the peak past the new level at each edge), and the VDDQ droop at the major carry moves area between the two edges. The amplifier revision that follows this release aims at a code step without overshoot.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the drawn core extracted. `signoff/divtap_core.toml` checks the drawn core alone (DRC, LVS and its own phase margin). Only a run whose last line is SIGNOFF PASS is signed off. On 2026-12-25 `signoff/divtap.toml` ends with SIGNOFF PASS, with its three planted faults caught, and `signoff/divtap_core.toml` ends with SIGNOFF OPEN, because of the two rule rows below. CI prints `signoff/pending` after each run. Its other rows are the project's own: two rows missed at corner crossings outside CI after three recorded attempts, each with its best figure.
+The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the four drawn leaves extracted. `signoff/divtap_string.toml`, `signoff/divtap_tree.toml`, `signoff/divtap_decode.toml` and `signoff/divtap_core.toml` check each leaf alone (DRC, LVS and one row), and `signoff/divtap_top.toml` checks the assembled macro (DRC, LVS against `netlist/divtap.sp`, the LEF and one row on the whole macro extracted). Only a run whose last line is SIGNOFF PASS is signed off. In the CI run every configuration ends with SIGNOFF PASS, with the planted faults caught, except `signoff/divtap_core.toml`, which ends with SIGNOFF OPEN because of the two rule rows below. CI prints `signoff/pending` after each run. Its other rows are the project's own: three rows missed at corner crossings outside CI after three recorded attempts, each with its best figure.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, show that the rows catch a designer's slip (`signoff run`, 2026-12-25):
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, show that the rows catch a designer's slip (the CI run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
