@@ -1,15 +1,10 @@
 """Measurement code of the transient, ac and operating-point benches."""
 import cmath
 import math
-import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).with_name("cases")
-LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
+from spice_cases import simulate, figure, assert_refused
 
 LSB = (0.45 - 0.15) / 32
 SETTLE_FIGURES = ("settle_us", "slope_v_per_us")
@@ -17,31 +12,6 @@ RIPPLE_FIGURES = ("psrr_tran_1m_db", "psrr_ac_1m_db", "psrr_delta_db")
 LOOP_CODES = (0, 32, 40, 63)
 LOOP_FIGURES = ("pm_deg", "gain_ol_db") + tuple(f"{name}_code{k}_{unit}" for k in LOOP_CODES
                                              for name, unit in (("pm", "deg"), ("fc", "mhz"), ("gain_ol", "db")))
-
-
-def simulate(name, tmp_path):
-    """Run a case deck as the sign-off tool would, and return the exit code and the printed lines."""
-    deck = (CASES / name).read_text().replace("$ROOT", str(ROOT))
-    (tmp_path / name).write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            printed.setdefault(match[1], []).append(match[2])
-    return result.returncode, printed
-
-
-def figure(printed, name):
-    (value,) = printed[name]
-    return float(value)
-
-
-def assert_refused(code, printed, names):
-    assert code != 0
-    assert not set(names) & set(printed)
 
 
 # Settling
