@@ -17,7 +17,7 @@
 
 * Inverter supply VDDQ
 * 150 kohm of rppd and 10 pF of cmim put the pole near 110 kHz, and under 300 kHz at ff, so VDD
-* ripple stays off the pass-gate drive. The 0.45 pC switched at the 31 to 32 change at ff droops it by about 45 mV.
+* ripple stays off the pass-gate drive. The charge switched at the 31 to 32 change droops it by about 56 mV at ff.
 XRQ1 VDD nq1 VSS rppd w=1u l=96u
 XRQ2 nq1 nq2 VSS rppd w=1u l=96u
 XRQ3 nq2 nq3 VSS rppd w=1u l=96u
