@@ -24,6 +24,9 @@ def main():
             return 1
     lef.parent.mkdir(parents=True, exist_ok=True)
 
+    # Remove the last abstract, so that a failed run leaves none behind
+    lef.unlink(missing_ok=True)
+
     # Read the GDS as it is, so Magic keeps the PCells' layers, and write pins and obstructions
     with tempfile.TemporaryDirectory() as work:
         script = Path(work) / "lef.tcl"

@@ -81,9 +81,8 @@ def via(lower, upper, x, y, width=WIRE):
 
 
 def pin(name, text, x1, y1, x2, y2):
-    number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, PIN)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-    top.shapes(layout.layer(number, TEXT)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+    top.shapes(layer(name, PIN)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layer(name, TEXT)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
 def place(name, x, y):
@@ -103,7 +102,6 @@ decode, decode_ports = place("divtap_decode", tree.left - decode_box.left,
                              tree.bottom - DECODE_GAP - decode_box.top)
 
 core_box = cells["divtap_core"].dbbox()
-core_trunks = ports(cells["divtap_core"])
 CHANNEL_NETS = ["VDD", "VSS", "PU", "SEL", "FB", "OUT", "IBIAS", "BIAS_EN", "CLAMP"]
 channel_top = decode.bottom - 2.0
 tracks = {net: channel_top - (index + 0.5) * TRACK_PITCH for index, net in enumerate(CHANNEL_NETS)}
@@ -118,7 +116,7 @@ left_edge = min(columns.values()) - MARGIN
 top_edge = string.top + MARGIN
 
 
-def column_width(net):
+def width_of(net):
     return SUPPLY if net in ("VDD", "VSS") else WIRE
 
 
@@ -126,7 +124,7 @@ def to_column(net, label):
     """Metal3 from a leaf's left-edge stub to the net's column, with a via up to it."""
     _, x, y = label
     hline("Metal3", columns[net], x, y)
-    via("Metal3", "Metal4", columns[net], y, column_width(net))
+    via("Metal3", "Metal4", columns[net], y, width_of(net))
     return y
 
 
@@ -151,7 +149,7 @@ reach = {
 }
 for net, labels in reach.items():
     ends = [to_column(net, label) for label in labels]
-    width = column_width(net)
+    width = width_of(net)
     vline("Metal4", columns[net], tracks[net] - width / 2, max(ends) + width / 2, width)
     via("Metal4", "Metal5", columns[net], tracks[net], width)
 
@@ -166,7 +164,7 @@ for net, (_, x, y) in core_ports.items():
 
 # Macro ports of the bottom channel, on Metal5 at the left edge
 for net in ["VDD", "VSS", "OUT", "IBIAS", "BIAS_EN", "CLAMP"]:
-    width = SUPPLY if net in ("VDD", "VSS") else WIRE
+    width = width_of(net)
     hline("Metal5", left_edge, core_ports[net][1], tracks[net], width)
     pin("Metal5", net, left_edge, tracks[net] - width / 2, left_edge + 1.0, tracks[net] + width / 2)
 
