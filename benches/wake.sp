@@ -11,8 +11,9 @@
 xdut vdd 0 vrefh vrefl ibias code0 code1 code2 code3 code4 code5 en rst_n clk ready out divtap_macro
 cload out 0 2p
 
-* Probe PB without loading it
+* Probe the gate lines without loading them
 epb pb 0 xdut.xanalog.xcore.pb 0 1
+epo po 0 xdut.xanalog.xcore.po 0 1
 
 .include $ROOT/benches/measure/wake.sp
 .end

@@ -16,8 +16,9 @@
 * BN's at tt, ss and ff.
 
 * Inverter supply VDDQ
-* 150 kohm of rppd and 10 pF of cmim put the pole near 110 kHz, and under 300 kHz at ff, so VDD
-* ripple stays off the pass-gate drive. The charge switched at the 31 to 32 change droops it by about 56 mV at ff.
+* 150 kohm of rppd and 15 pF of cmim put the pole near 70 kHz, and under 200 kHz at ff, so VDD
+* ripple stays off the pass-gate drive. The charge switched at the 31 to 32 change droops it by about
+* 14 mV at tt; with 10 pF it was 21 mV and the droop's share of the glitch area three times as large.
 XRQ1 VDD nq1 VSS rppd w=1u l=96u
 XRQ2 nq1 nq2 VSS rppd w=1u l=96u
 XRQ3 nq2 nq3 VSS rppd w=1u l=96u
@@ -28,6 +29,8 @@ XCQ1 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ2 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ3 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ4 VDDQ VSS cap_cmim w=40.8u l=40.8u
+XCQ5 VDDQ VSS cap_cmim w=40.8u l=40.8u
+XCQ6 VDDQ VSS cap_cmim w=40.8u l=40.8u
 
 * Bit 0, 32 level-1 gates on each line
 XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

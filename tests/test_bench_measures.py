@@ -142,7 +142,7 @@ def test_chain_bad_input_fails(name, tmp_path):
 
 # Wake
 
-WAKE_FIGURES = ("ready_us", "ready_error_lsb", "pb_settle_ns", "ibias_pin_ua")
+WAKE_FIGURES = ("ready_us", "ready_error_lsb", "pb_settle_ns", "po_settle_ns", "ibias_pin_ua")
 
 
 def test_wake_known(tmp_path):
@@ -152,10 +152,11 @@ def test_wake_known(tmp_path):
     assert figure(printed, "ready_us") == pytest.approx(1.905, abs=0.001)
     assert figure(printed, "ready_error_lsb") == pytest.approx(0.2, abs=0.002)
     assert figure(printed, "pb_settle_ns") == pytest.approx(50 * math.log(50), abs=1.0)
+    assert figure(printed, "po_settle_ns") == pytest.approx(100 * math.log(40), abs=1.0)
     assert figure(printed, "ibias_pin_ua") == pytest.approx(5.0, rel=0.001)
 
 
-@pytest.mark.parametrize("name", ["wake_no_ready.sp", "wake_flat_pb.sp"])
+@pytest.mark.parametrize("name", ["wake_no_ready.sp", "wake_flat_pb.sp", "wake_flat_po.sp"])
 def test_wake_bad_input_fails(name, tmp_path):
     assert_refused(*simulate(name, tmp_path), WAKE_FIGURES)
 
@@ -185,7 +186,7 @@ def test_transfer_missing_output_fails(tmp_path):
 
 PSRR_FIGURES = ("psrr_100k_db", "psrr_1m_db", "psrr_20m_db", "tap_ripple_100k_db",
                 "psrr_100k_code63_db", "psrr_20m_code63_db", "tap_ripple_100k_code63_db",
-                "psrr_band_min_db", "psrr_band_min_mhz", "pb_residual_db")
+                "psrr_band_min_db", "psrr_band_min_mhz", "pb_residual_db", "po_residual_db")
 
 
 def figures(printed, name):
@@ -223,6 +224,8 @@ def test_psrr_band_worst_at_low_end(tmp_path):
     assert figures(printed, "psrr_band_min_mhz") == pytest.approx([0.1, 0.1])
     residual = -60 - zero_db(2e7, 1e7)
     assert figures(printed, "pb_residual_db") == pytest.approx([residual, residual], abs=0.01)
+    residual = -40 - pole_db(1e5, 1e6)
+    assert figures(printed, "po_residual_db") == pytest.approx([residual, residual], abs=0.005)
 
 
 def test_psrr_band_worst_at_high_end(tmp_path):
@@ -235,6 +238,8 @@ def test_psrr_band_worst_at_high_end(tmp_path):
     assert figures(printed, "psrr_band_min_mhz") == pytest.approx([20, 20])
     residual = -40 - pole_db(1e5, 1e6)
     assert figures(printed, "pb_residual_db") == pytest.approx([residual, residual], abs=0.005)
+    residual = -60 - zero_db(2e7, 1e7)
+    assert figures(printed, "po_residual_db") == pytest.approx([residual, residual], abs=0.01)
 
 
 def test_psrr_band_dip(tmp_path):
@@ -246,7 +251,7 @@ def test_psrr_band_dip(tmp_path):
     assert figure(printed, "psrr_1m_db") == pytest.approx(20 + pole_db(3 - 1 / 3, 1), abs=0.01)
 
 
-@pytest.mark.parametrize("name", ["psrr_missing_out.sp", "psrr_missing_pb.sp"])
+@pytest.mark.parametrize("name", ["psrr_missing_out.sp", "psrr_missing_pb.sp", "psrr_missing_po.sp"])
 def test_psrr_missing_node_fails(name, tmp_path):
     assert_refused(*simulate(name, tmp_path), PSRR_FIGURES)
 

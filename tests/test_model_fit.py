@@ -321,3 +321,59 @@ def test_model_step_known(model_run, step_time, slew, tau):
     assert settle == pytest.approx(fit.model_settling(step, slew, tau, BAND), rel=0.01)
     assert abs(fit.edge_slope(time, out, step_time, window=2.9e-6)) == pytest.approx(slew, rel=0.01)
     assert fit.fit_tau(step, slew, settle, BAND) == pytest.approx(tau, rel=0.05)
+
+
+# Runs beside the fit
+
+def fake_environment(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "ss_1p08V_0C",
+                       "SIGNOFF_VDD": "1.08", "SIGNOFF_VREFH": "0.45", "SIGNOFF_VREFL": "0.15"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(model_bench.Bench, "compile_model", lambda self: None)
+    monkeypatch.setattr(model_bench, "measure_taps", lambda bench: {"inl": np.zeros(64), "r_string": 1e5,
+                                                                    "i_decode": 0, "r_path0": 2e4,
+                                                                    "r_path63": 5e4})
+    monkeypatch.setattr(model_bench, "measure_core", lambda bench, taps: {
+        "gain_error": 0, "vos": 0, "residual": 0, "vt_bias": 0.4, "k_bias": 1e-4, "i_active": 6e-5, "i_pd": 1e-9})
+    monkeypatch.setattr(model_bench, "measure_step", lambda bench, taps: {
+        f"{name}_{edge}": value for edge in ("rise", "fall")
+        for name, value in (("slew", 1.5e6), ("tau", 5e-8), ("settle", 6e-7))})
+    monkeypatch.setattr(model_bench, "settling", lambda bench, name, card=None: 0.7)
+
+
+@pytest.mark.parametrize("failing", ["chain_transfer", "model_transfer"])
+def test_a_failed_transfer_fails_the_bench(tmp_path, monkeypatch, capsys, failing):
+    # The transistors' transfer runs in a second thread; its failure must still stop the bench
+    fake_environment(tmp_path, monkeypatch)
+
+    def transfer(bench, name, card=None):
+        if name == failing:
+            raise fit.SimulationError(f"ngspice stopped in {name}")
+        return np.full(64, 0.1)
+
+    monkeypatch.setattr(model_bench, "transfer_errors", transfer)
+    assert model_bench.main() == 1
+    printed = capsys.readouterr().out
+    assert f"failed: ngspice stopped in {failing}" in printed
+    assert "model_abs_error_lsb" not in printed
+
+
+def test_both_transfers_reach_the_figures(tmp_path, monkeypatch, capsys):
+    # Give the transistors and the model different worst codes, so that a swap shows
+    fake_environment(tmp_path, monkeypatch)
+    transistors, model = np.zeros(64), np.zeros(64)
+    transistors[10], model[50] = 0.2, -0.05
+
+    def transfer(bench, name, card=None):
+        return {"chain_transfer": transistors, "model_transfer": model}[name]
+
+    monkeypatch.setattr(model_bench, "transfer_errors", transfer)
+    assert model_bench.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["model_abs_error_lsb"]) == pytest.approx(0.05)
+    assert float(figures["transistor_abs_error_lsb"]) == pytest.approx(0.2)
+    assert float(figures["agreement_lsb"]) == pytest.approx(0.2)
+    assert int(figures["agreement_code"]) == 10

@@ -24,14 +24,19 @@ foreach k 32 63
     quit 1
   end
 
-  * Read PB's residual against VDD at the band edges
+  * Read each gate line's residual against VDD at the band edges
   let residual = db((v(pb) - v(vdd)) / v(vdd))
   let residual_low = 1e9
   let residual_high = 1e9
   meas ac residual_low find residual at=1e5
   meas ac residual_high find residual at=2e7
-  if residual_low > 1e8 | residual_high > 1e8
-    echo "Error: psrr: no response at PB at code $k"
+  let po_residual = db((v(po) - v(vdd)) / v(vdd))
+  let po_residual_low = 1e9
+  let po_residual_high = 1e9
+  meas ac po_residual_low find po_residual at=1e5
+  meas ac po_residual_high find po_residual at=2e7
+  if residual_low > 1e8 | residual_high > 1e8 | po_residual_low > 1e8 | po_residual_high > 1e8
+    echo "Error: psrr: no response at PB or PO at code $k"
     quit 1
   end
 
@@ -47,6 +52,10 @@ foreach k 32 63
   if residual_high > residual_max
     let residual_max = residual_high
   end
+  let po_residual_max = po_residual_low
+  if po_residual_high > po_residual_max
+    let po_residual_max = po_residual_high
+  end
   let points = length(psrr)
   let i = 0
   while i < points
@@ -58,6 +67,9 @@ foreach k 32 63
       end
       if residual[i] > residual_max
         let residual_max = residual[i]
+      end
+      if po_residual[i] > po_residual_max
+        let po_residual_max = po_residual[i]
       end
     end
     let i = i + 1
@@ -78,5 +90,6 @@ foreach k 32 63
   echo "psrr_band_min_db = $&band_min"
   echo "psrr_band_min_mhz = $&band_mhz"
   echo "pb_residual_db = $&residual_max"
+  echo "po_residual_db = $&po_residual_max"
 end
 .endc

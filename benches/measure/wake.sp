@@ -4,12 +4,12 @@
 .csparam wake_code={code}
 
 .control
-save v(out) v(ready) v(en) v(pb) i(vibias)
+save v(out) v(ready) v(en) v(pb) v(po) i(vibias)
 tran 1n 2.6u 0 2n
 
 * Keep the wake for the datasheet plot
 set wr_singlescale
-wrdata wake_waveform.txt v(en) v(out) v(ready) v(pb)
+wrdata wake_waveform.txt v(en) v(out) v(ready) v(pb) v(po)
 let lsb = (@vrefh[dc] - @vrefl[dc]) / 32
 let half = @vdd[dc] / 2
 
@@ -27,16 +27,21 @@ end
 let ready_us = (t_ready - t_en) * 1e6
 let ready_error_lsb = abs(out_ready - 2 * @vrefl[dc] - wake_code * lsb) / lsb
 
-* Find when PB comes within 10 mV of its final value
+* Find when each gate line comes within 10 mV of its final value
 meas tran pb_final find v(pb) at=2.59u
 let pb_error = abs(v(pb) - pb_final)
 let t_pb = 0
 meas tran t_pb when pb_error=0.01 cross=last
-if t_pb <= t_en
-  echo "Error: wake: PB does not move after EN"
+meas tran po_final find v(po) at=2.59u
+let po_error = abs(v(po) - po_final)
+let t_po = 0
+meas tran t_po when po_error=0.01 cross=last
+if t_pb <= t_en | t_po <= t_en
+  echo "Error: wake: PB or PO does not move after EN"
   quit 1
 end
 let pb_settle_ns = (t_pb - t_en) * 1e9
+let po_settle_ns = (t_po - t_en) * 1e9
 
 * Average the IBIAS pin current once awake
 meas tran pin_current avg i(vibias) from=2.3u to=2.6u
@@ -45,5 +50,6 @@ let ibias_pin_ua = pin_current * 1e6
 echo "ready_us = $&ready_us"
 echo "ready_error_lsb = $&ready_error_lsb"
 echo "pb_settle_ns = $&pb_settle_ns"
+echo "po_settle_ns = $&po_settle_ns"
 echo "ibias_pin_ua = $&ibias_pin_ua"
 .endc

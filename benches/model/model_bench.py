@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -169,15 +170,21 @@ def main():
     print(f"model: fitting the model at {bench.corner} in {bench.folder}", flush=True)
     try:
         bench.compile_model()
-        taps = measure_taps(bench)
-        core = measure_core(bench, taps)
-        step = measure_step(bench, taps)
-        card = write_card(bench, {**taps, **core, **step})
 
-        transistors = transfer_errors(bench, "chain_transfer")
-        model = transfer_errors(bench, "model_transfer", card)
-        settle_transistors = settling(bench, "chain_settling")
-        settle_model = settling(bench, "model_settling", card)
+        # Run the transistors' transfer beside the fit
+        # The transfer needs nothing from the fit and is the longest run, so it takes a second
+        # ngspice process of one thread; every other run waits its turn in this one.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            chain_transfer = pool.submit(transfer_errors, bench, "chain_transfer")
+            taps = measure_taps(bench)
+            core = measure_core(bench, taps)
+            step = measure_step(bench, taps)
+            card = write_card(bench, {**taps, **core, **step})
+
+            settle_transistors = settling(bench, "chain_settling")
+            model = transfer_errors(bench, "model_transfer", card)
+            settle_model = settling(bench, "model_settling", card)
+            transistors = chain_transfer.result()
     except (fit.SimulationError, OSError) as error:
         print(f"model: failed: {error}", flush=True)
         return 1

@@ -15,6 +15,7 @@ cload out 0 2p
 
 * Probe PB without loading it
 epb pb 0 xdut.xcore.pb 0 1
+epo po 0 xdut.xcore.po 0 1
 
 .include $ROOT/benches/measure/psrr.sp
 .end

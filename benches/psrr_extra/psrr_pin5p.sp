@@ -15,6 +15,7 @@ cbroute4 ibias 0 4p
 
 * Probe PB without loading it
 epb pb 0 xdut.xcore.pb 0 1
+epo po 0 xdut.xcore.po 0 1
 
 .include $ROOT/benches/measure/psrr.sp
 .end

@@ -11,29 +11,36 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
 
 # Grid of the wiring
 LINE = 0.2           # Metal2 line width
 TRACK = 0.3          # Metal3 track width
 TRACK_PITCH = 0.7
-TRUNK = 0.4          # Metal4 trunk width
-TRUNK_PITCH = 0.9
+TRACK_BASE = 0.8     # lowest port track
+STUB = 0.3           # Metal4 supply stub width
 DEVICE_GAP = 1.4     # leaves room for the gate contact left of each device
 BAR = 0.3            # gate bar width, the poly pad of its contact
 RING = 0.5           # tie ring and strip width
 MARGIN = 0.9         # from the devices to a tie ring or well strip
 LEFT = 3.0           # from the port edge to the first device
 PIN = 1.0            # length of each port's pin shape along its stub
-SLICE_GAP = 0.6
+RING_BOTTOM = 0.6
+ROW_SPACE = 3.6      # from the top of the NMOS to the base of the PMOS: tie ring, then well edge
 
 # Filter
 RES_W = 1.0
 RES_L = 96.0
 RES_PITCH = 2.0
+RES_GAP = 2.0        # from the tie ring to the resistors
+RES_BASE = 1.0
 CAP = 40.8
 CAP_GAP = 2.0
+CAP_BASE = (1.0, 1.0)  # first capacitor's corner
+CAP_ROWS = (4, 2)    # capacitors in each row, bottom up
 JOINT = 4.0          # TopMetal1 bars joining the top plates
+ISLAND_GAP = 1.0     # from the bottom plate to the VDDQ landing on Metal5
 
 
 def layer(name):
@@ -182,8 +189,8 @@ def contacts(x1, y1, x2, y2):
         box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-# Bit slices
-# The BN inverter, then the two B inverters, so that BSTAGE stays short.
+# Inverter row
+# Each bit takes three columns: the BN inverter, then the two B inverters, so that BSTAGE stays short.
 SIZES = [
     # first B stage (N, P), second B stage (N, P), BN stage (N, P), widths in um
     ((0.3, 0.75), (0.8, 1.04), (0.6, 0.94)),
@@ -194,26 +201,38 @@ SIZES = [
     ((0.3, 0.75), (0.6, 0.9), (0.25, 0.45)),
 ]
 FIRST_PMOS_L = 0.25
-ROW_SPACE = 3.6      # from the top of the NMOS to the base of the PMOS: tie ring, then well edge
-BELOW = 2.3          # from a slice's base to its NMOS base: gate bar, margin and tie ring
+
+# Port tracks, bottom up
+# Tracks are grouped by kind, so that each one runs beside other bits' lines and never beside the
+# line that switches against it. BN lies six pitches above B, which the top's riser columns match.
+PORTS = [f"CODE{bit}" for bit in range(6)] + [f"B{bit}" for bit in range(6)] + [f"BN{bit}" for bit in range(6)]
 
 
-def slice_bit(bit, y):
-    first, second, inverse = SIZES[bit]
-    plan = [(inverse, 0.13, f"CODE{bit}", f"BN{bit}"),
-            (first, FIRST_PMOS_L, f"CODE{bit}", f"BSTAGE{bit}"),
-            (second, 0.13, f"BSTAGE{bit}", f"B{bit}")]
-    # Place the three columns
-    n_y = y + BELOW
-    n_height = max(max(n_width, 0.3) for (n_width, _), _, _, _ in plan)
+def track_y(net):
+    return TRACK_BASE + PORTS.index(net) * TRACK_PITCH
+
+
+def inverter_row():
+    n_y = RING_BOTTOM + RING + MARGIN + 0.18 + BAR
+    n_height = max(max(n_width, 0.3) for sizes in SIZES for n_width, _ in sizes)
     p_y = n_y + n_height + ROW_SPACE
+
+    # Place the columns
     x = LEFT
     stages = []
-    for (n_width, p_width), p_length, gate, drain in plan:
-        stage = inverter(x + DEVICE_GAP, n_y, p_y, n_width, p_width, p_length, drain != f"BSTAGE{bit}")
-        stage["gate_net"], stage["drain_net"] = gate, drain
-        stages.append(stage)
-        x = max(stage["n_outline"].right, stage["p_outline"].right)
+    for bit, (first, second, inverse) in enumerate(SIZES):
+        plan = [(inverse, 0.13, f"CODE{bit}", f"BN{bit}"),
+                (first, FIRST_PMOS_L, f"CODE{bit}", f"BSTAGE{bit}"),
+                (second, 0.13, f"BSTAGE{bit}", f"B{bit}")]
+        for (n_width, p_width), p_length, gate, drain in plan:
+            stage = inverter(x + DEVICE_GAP, n_y, p_y, n_width, p_width, p_length, drain != f"BSTAGE{bit}")
+            stage["gate_net"], stage["drain_net"] = gate, drain
+            stages.append(stage)
+            x = max(stage["n_outline"].right, stage["p_outline"].right)
+
+        # Take BSTAGE from the first stage's drains to the second stage's gate contacts
+        jumper(stages[-2]["n_drain"], stages[-1]["n_gate"])
+        jumper(stages[-2]["p_drain"], stages[-1]["p_gate"])
 
     # Enclose the rows in the tie ring and the well, and join the sources to them on Metal1
     n_outline = pya.DBox()
@@ -229,163 +248,127 @@ def slice_bit(bit, y):
         source = stage["p_source"]
         box("Metal1", source.left, source.bottom, source.right, strip.center().y)
 
-    # Take BSTAGE from the first stage's drains to the second stage's gate contacts
-    jumper(stages[1]["n_drain"], stages[2]["n_gate"])
-    jumper(stages[1]["p_drain"], stages[2]["p_gate"])
-
-    # Run the port tracks over the rows and the supply tracks from the ring and the strip
-    # BN switches against CODE and B, so its track lies two pitches from theirs.
-    middle = n_y + n_height + ROW_SPACE / 2
-    levels = {f"BN{bit}": middle - 1.5 * TRACK_PITCH, f"CODE{bit}": middle + 0.5 * TRACK_PITCH,
-              f"B{bit}": middle + 1.5 * TRACK_PITCH}
-    spans = {net: (0.0, 0.0) for net in levels}
+    # Run each port's track out to the left edge, its gate or drain line stretched to meet it
+    ends = {net: 0.0 for net in PORTS}
     for stage in stages:
-        for net, x in ((stage["gate_net"], stage["gate_x"]), (stage["drain_net"], stage["drain_x"])):
-            if net in levels:
-                via("Metal2", "Metal3", x, levels[net])
-                spans[net] = (0.0, max(spans[net][1], x))
-    levels["VSS"] = n_y + n_height / 2
-    spans["VSS"] = (ring.right - RING / 2, ring.right - RING / 2)
-    supply_via(ring.right - RING / 2, levels["VSS"])
-    levels["VDDQ"] = strip.center().y
-    spans["VDDQ"] = (strip.right - RING / 2, strip.right - RING / 2)
-    supply_via(strip.right - RING / 2, levels["VDDQ"])
-    return levels, spans, max(ring.right, area.right), area.top
-
-
-# Supply channel
-# VSS, VDDQ and VDD run along the bottom edge; the filter's points come down to it on Metal2,
-# Metal5 or TopMetal1.
-def channel(points, nets, base):
-    levels = {net: base + index * TRACK_PITCH for index, net in enumerate(nets)}
-    spans = {}
-    for x, y, net, strap in points:
-        level = levels[net]
-        if strap == "Metal2":
-            line(x, level, x, y)
+        for net, key in ((stage["gate_net"], "n_gate"), (stage["drain_net"], "p_drain")):
+            if net not in ends:
+                continue
+            x, y = stage[key]
+            level = track_y(net)
+            line(x, min(y, level), x, max(y, level))
             via("Metal2", "Metal3", x, level)
-        else:
-            # Pad Metal4 to its least area, since nothing else lands on it
-            box("Metal4", x - 0.2, level - 0.2, x + 0.2, level + 0.2)
-            via("Metal3", "Metal5", x, level)
-            if strap == "Metal5":
-                box("Metal5", x - 0.3, level - 0.3, x + 0.3, y)
-            else:
-                box("TopMetal1", x - 0.82, level - 0.82, x + 0.82, y)
-                box("TopVia1", x - 0.21, level - 0.21, x + 0.21, level + 0.21)
-                box("Metal5", x - 0.31, level - 0.31, x + 0.31, level + 0.31)
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    return levels, spans
-
-
-# Ports
-# Every port leaves on its own Metal3 track, drawn out to the left edge at x = 0.
-PORTS = [f"CODE{bit}" for bit in range(6)] + [f"B{bit}" for bit in range(6)] + \
-    [f"BN{bit}" for bit in range(6)] + ["VDD", "VSS"]
-
-
-def draw_tracks(levels, spans, ports):
-    for net, level in levels.items():
-        low, high = spans[net]
-        start = 0.0 if net in ports else low - 0.15
-        box("Metal3", start, level - TRACK / 2, high + 0.15, level + TRACK / 2)
-        if net in ports:
-            top.shapes(layer("Metal3.pin")).insert(pya.DBox(0.0, level - TRACK / 2, PIN, level + TRACK / 2))
-            top.shapes(layer("Metal3.text")).insert(pya.DText(net, PIN / 2, level))
-
-
-# Supply trunks
-# A Metal4 column for VSS and one for VDDQ join every bit's supply tracks to the supply channel.
-def trunk(x, levels):
-    box("Metal4", x - TRUNK / 2, min(levels) - 0.2, x + TRUNK / 2, max(levels) + 0.2)
-    for level in levels:
-        via("Metal3", "Metal4", x, level)
+            ends[net] = max(ends[net], x)
+    for net, end in ends.items():
+        level = track_y(net)
+        box("Metal3", 0.0, level - TRACK / 2, end + 0.15, level + TRACK / 2)
+        top.shapes(layer("Metal3.pin")).insert(pya.DBox(0.0, level - TRACK / 2, PIN, level + TRACK / 2))
+        top.shapes(layer("Metal3.text")).insert(pya.DText(net, PIN / 2, level))
+    return ring, strip, max(ring.right, area.right)
 
 
 # VDDQ resistors
-# One orientation at one pitch, joined head to tail, so that VDD and VDDQ both leave at the bottom.
-def resistors(x, y):
+# Six rows at one pitch and one orientation, joined head to tail, so that VDD and VDDQ both
+# leave at the right end. Returns the right pads' centres of the first and last rows.
+def resistors(left, base):
     cell = pcell("rppd", w=um(RES_W), l=um(RES_L), b=0)
-    pads = sorted(merged(cell, "Metal1"), key=lambda b: b.bottom)
-    low, high = pads[0], pads[-1]
+    turn = pya.DTrans(pya.DTrans.R90)
+    pads = sorted((turn * pad for pad in merged(cell, "Metal1")), key=lambda b: b.left)
+    body = (turn * cell.dbbox()).left
+    x = left - body
+    rows = []
     for index in range(6):
-        place(cell, x + index * RES_PITCH, y)
+        y = base + index * RES_PITCH
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, x, y)))
+        rows.append([pad.moved(pya.DVector(x, y)) for pad in pads])
     for index in range(5):
-        pad = high if index % 2 == 0 else low
-        left = x + index * RES_PITCH
-        box("Metal1", left + pad.left, y + pad.bottom, left + RES_PITCH + pad.right, y + pad.top)
-    bottom = y + low.center().y
-    points = [(x + low.center().x, bottom, "VDD"), (x + 5 * RES_PITCH + low.center().x, bottom, "VDDQ")]
-    for px, py, _ in points:
-        via("Metal1", "Metal2", px, py)
-    return [(px, py, net, "Metal2") for px, py, net in points], x + 5 * RES_PITCH + RES_W + 0.2
+        end = 0 if index % 2 == 0 else 1
+        lower, upper = rows[index][end], rows[index + 1][end]
+        box("Metal1", lower.left, lower.bottom, lower.right, upper.top)
+    return rows[0][1].center(), rows[5][1].center()
 
 
 # VDDQ capacitors
-# Two by two on one Metal5 bottom plate at VSS, top plates joined on TopMetal1 at VDDQ.
+# Two rows on one Metal5 bottom plate at VSS, top plates joined on TopMetal1 at VDDQ. The lower
+# row lies over the inverters and resistors; the upper row overhangs the strip, and in the top it
+# lies over the tree and the string. Returns the bottom plate and the lower row's right top plate edge.
 def capacitors(x, y):
     cell = pcell("cmim", w=um(CAP), l=um(CAP))
     plate = merged(cell, "TopMetal1")[0]
     pitch = CAP + CAP_GAP
-    for column in range(2):
-        for rank in range(2):
-            place(cell, x + column * pitch, y + rank * pitch)
-    box("Metal5", x - 0.6, y - 0.6, x + pitch + CAP + 0.6, y + pitch + CAP + 0.6)
-    middle = CAP / 2
-    for offset in (0, pitch):
-        box("TopMetal1", x + plate.right, y + offset + middle - JOINT / 2,
-            x + pitch + plate.left, y + offset + middle + JOINT / 2)
-        box("TopMetal1", x + offset + middle - JOINT / 2, y + plate.top,
-            x + offset + middle + JOINT / 2, y + pitch + plate.bottom)
-    return [(x + 1.0, y - 0.6, "VSS", "Metal5"), (x + 6.0, y + plate.bottom + 1.0, "VDDQ", "TopMetal1")]
+    for row, count in enumerate(CAP_ROWS):
+        base = y + row * pitch
+        right = x + (count - 1) * pitch + CAP
+        for column in range(count):
+            place(cell, x + column * pitch, base)
+
+        # Each upper row's bottom plate reaches down to the row below, so that the plate is one shape
+        reach = 0.6 if row == 0 else CAP_GAP
+        box("Metal5", x - 0.6, base - reach, right + 0.6, base + CAP + 0.6)
+
+        # Join each top plate to its right and lower neighbours
+        for column in range(count - 1):
+            left = x + column * pitch
+            box("TopMetal1", left + plate.right, base + CAP / 2 - JOINT / 2, left + pitch + plate.left, base + CAP / 2 + JOINT / 2)
+        if row > 0:
+            for column in range(count):
+                middle = x + column * pitch + CAP / 2
+                box("TopMetal1", middle - JOINT / 2, base - pitch + plate.top, middle + JOINT / 2, base + plate.bottom)
+
+    last = x + (CAP_ROWS[0] - 1) * pitch
+    upper = y + (len(CAP_ROWS) - 1) * pitch + CAP
+    return pya.DBox(x - 0.6, y - 0.6, last + CAP + 0.6, upper + 0.6), last + plate.right
 
 
-SUPPLY_TRACKS = ["VSS", "VDDQ", "VDD"]
+# Stacked vias from Metal1 up to a metal
+def stack(x, y, upper):
+    via("Metal1", upper, x, y)
+    # Pad the inner metals to their least area, since nothing else lands on them
+    for name in ("Metal2", "Metal3", "Metal4")[:("Metal2", "Metal3", "Metal4", "Metal5").index(upper)]:
+        box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def pin_stub(net, x, y):
+    box("Metal4", x - STUB / 2, 0.0, x + STUB / 2, y + 0.2)
+    top.shapes(layer("Metal4.pin")).insert(pya.DBox(x - STUB / 2, 0.0, x + STUB / 2, PIN))
+    top.shapes(layer("Metal4.text")).insert(pya.DText(net, x, PIN / 2))
 
 
 def build():
-    # Keep the bottom edge for the supply channel
-    supply_base = 1.0
-    y = supply_base + len(SUPPLY_TRACKS) * TRACK_PITCH + SLICE_GAP
+    print("divtap_decode: placing the inverter row")
+    ring, strip, right = inverter_row()
+    print("divtap_decode: placing the VDDQ filter")
+    vdd, vddq = resistors(right + RES_GAP, RES_BASE)
+    plate, plate_right = capacitors(*CAP_BASE)
 
-    # Stack one slice a bit, bit 0 at the bottom
-    slices = []
-    right = 0.0
-    for bit in range(6):
-        levels, spans, slice_right, y = slice_bit(bit, y)
-        slices.append((levels, spans))
-        right = max(right, slice_right)
-        y += SLICE_GAP
+    # Tie the ring to the bottom plate and lead VSS down to the bottom edge
+    vss_x, vss_y = ring.right - RING / 2, ring.bottom + RING / 2
+    stack(vss_x, vss_y, "Metal5")
+    pin_stub("VSS", vss_x, vss_y)
 
-    # Join the slices' supply tracks to trunks right of them
-    vss_x = right + 1.0
-    vddq_x = vss_x + TRUNK_PITCH
-    for levels, spans in slices:
-        spans["VSS"] = (spans["VSS"][0], vss_x)
-        spans["VDDQ"] = (spans["VDDQ"][0], vddq_x)
-        draw_tracks(levels, spans, [net for net in PORTS if net not in SUPPLY_TRACKS])
+    # Lead VDD down from the first resistor
+    stack(vdd.x, vdd.y, "Metal4")
+    pin_stub("VDD", vdd.x, vdd.y)
 
-    # Place the filter right of the trunks and bring its points down to the supply channel
-    filter_y = supply_base + len(SUPPLY_TRACKS) * TRACK_PITCH + 1.8
-    resistor_points, filter_right = resistors(vddq_x + 2.0, filter_y)
-    capacitor_points = capacitors(filter_right + 2.0, filter_y)
-    levels, spans = channel(resistor_points + capacitor_points, SUPPLY_TRACKS, supply_base)
-    for net, x in (("VSS", vss_x), ("VDDQ", vddq_x)):
-        low, high = spans[net]
-        spans[net] = (min(low, x), max(high, x))
-    draw_tracks(levels, spans, PORTS)
-    trunk(vss_x, [levels["VSS"]] + [slice_levels["VSS"] for slice_levels, _ in slices])
-    trunk(vddq_x, [levels["VDDQ"]] + [slice_levels["VDDQ"] for slice_levels, _ in slices])
+    # Join VDDQ: the last resistor, the well strip and the top plates
+    # The top plates come down through TopVia1 onto a Metal5 landing right of the bottom plate.
+    stack(vddq.x, vddq.y, "Metal4")
+    strip_x = strip.right - RING / 2
+    stack(strip_x, strip.center().y, "Metal4")
+    land_x = plate.right + ISLAND_GAP + 0.82
+    box("Metal4", strip_x - 0.2, vddq.y - 0.2, land_x + 0.2, vddq.y + 0.2)
+    box("Metal4", strip_x - 0.2, min(vddq.y, strip.center().y) - 0.2, strip_x + 0.2, max(vddq.y, strip.center().y) + 0.2)
+    via("Metal4", "Metal5", land_x, vddq.y)
+    box("Metal5", land_x - 0.31, vddq.y - 0.31, land_x + 0.31, vddq.y + 0.31)
+    box("TopVia1", land_x - 0.21, vddq.y - 0.21, land_x + 0.21, vddq.y + 0.21)
+    box("TopMetal1", plate_right - 0.1, vddq.y - 0.82, land_x + 0.82, vddq.y + 0.82)
 
     # Name the filtered supply, which the benches probe
-    top.shapes(layer("Metal3.text")).insert(pya.DText("VDDQ", vddq_x, levels["VDDQ"]))
+    top.shapes(layer("Metal3.text")).insert(pya.DText("VDDQ", strip_x, strip.center().y))
 
-    # Move the lowest shape to y = 0, keeping the port edge at x = 0
     bounds = top.dbbox()
-    if abs(bounds.left) > 1e-6:
-        raise RuntimeError(f"the left edge is at {bounds.left:.3f} um, not at the ports")
-    top.transform(pya.DTrans(0, -bounds.bottom))
+    if abs(bounds.left) > 1e-6 or abs(bounds.bottom) > 1e-6:
+        raise RuntimeError(f"the lower left corner is at ({bounds.left:.3f}, {bounds.bottom:.3f}), not at the origin")
 
 
 build()

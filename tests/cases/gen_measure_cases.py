@@ -64,9 +64,10 @@ def offset_deck(title, offset_mv, out=True):
         f"xdut {node} dut", f"rload {node} 0 1k"])
 
 
-def psrr_deck(title, out=True, pb=True):
+def psrr_deck(title, out=True, pb=True, po=True):
     """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63, then a 1 MHz pole; the tap sees 1/1000.
-    PB misses VDD by 1/1000 above a 10 MHz zero, so its worst residual is at the band's top."""
+    PB misses VDD by 1/1000 above a 10 MHz zero, so its worst residual is at the band's top; PO misses
+    it by 1/100 below a 1 MHz pole, so its worst residual is at the band's foot."""
     node = "out" if out else "other"
     return deck("psrr", title, [
         ".param code=32",
@@ -80,28 +81,33 @@ def psrr_deck(title, out=True, pb=True):
         "rsel sel 0 1k",
         ".ends dut",
         f"xdut vdd {node} dut", "",
-        *pb_lines("high" if pb else None)])
+        *line_lines("pb", "high" if pb else None), "",
+        *line_lines("po", "low" if po else None)])
 
 
-def pb_lines(rise):
-    """PB at VDD less 1/1000 (rise "high") or 1/100 (rise "low") of VDD, through a 10 MHz zero or a 1 MHz pole."""
+def line_lines(line, rise):
+    """A gate line at VDD less 1/1000 (rise "high") or 1/100 (rise "low") of VDD, through a 10 MHz zero
+    or a 1 MHz pole."""
     if rise is None:
-        return ["* Leave PB out"]
+        return [f"* Leave {line.upper()} out"]
     if rise == "high":
-        filter_lines = ["cresidual scaled_pb residual 15.9155p", "rresidual residual 0 1k"]
+        filter_lines = [f"cresidual_{line} scaled_{line} residual_{line} 15.9155p",
+                        f"rresidual_{line} residual_{line} 0 1k"]
         share = 0.001
     else:
-        filter_lines = ["rresidual scaled_pb residual 1k", "cresidual residual 0 159.155p"]
+        filter_lines = [f"rresidual_{line} scaled_{line} residual_{line} 1k",
+                        f"cresidual_{line} residual_{line} 0 159.155p"]
         share = 0.01
-    return ["* Take PB off VDD by a filtered share",
-            f"bshare scaled_pb 0 v = v(vdd) * {share}",
+    return [f"* Take {line.upper()} off VDD by a filtered share",
+            f"bshare_{line} scaled_{line} 0 v = v(vdd) * {share}",
             *filter_lines,
-            "bpb pb 0 v = v(vdd) - v(residual)",
-            "rpb pb 0 1k"]
+            f"b{line} {line} 0 v = v(vdd) - v(residual_{line})",
+            f"r{line} {line} 0 1k"]
 
 
 def psrr_high_deck(title):
-    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63 above a 10 MHz zero; PB misses VDD by 1/100 below 1 MHz."""
+    """VDD reaches OUT through 1/100 at code 32 and 1/1000 at code 63 above a 10 MHz zero; PB misses VDD by 1/100
+    below 1 MHz, PO by 1/1000 above 10 MHz."""
     return deck("psrr", title, [
         ".param code=32",
         "vdd vdd 0 1.2", "",
@@ -114,7 +120,8 @@ def psrr_high_deck(title):
         "rsel sel 0 1k",
         ".ends dut",
         "xdut vdd out dut", "",
-        *pb_lines("low")])
+        *line_lines("pb", "low"), "",
+        *line_lines("po", "high")])
 
 
 def psrr_dip_deck(title):
@@ -132,7 +139,8 @@ def psrr_dip_deck(title):
         "rsel sel 0 1k",
         ".ends dut",
         "xdut vdd out dut", "",
-        *pb_lines("high")])
+        *line_lines("pb", "high"), "",
+        *line_lines("po", "low")])
 
 
 def loop_deck(title, gains, inverted=False, feedback="fbo"):
@@ -173,8 +181,9 @@ def supply_deck(title, decode_source=True):
         "vout out 0 pwl(0 0.6 3u 0.6 3.0001u 2m)"])
 
 
-def wake_deck(title, pb_moves=True, ready=True):
-    """Wake with READY 1.905 us after EN, OUT 0.2 LSB above code 63 and PB on a 50 ns time constant."""
+def wake_deck(title, pb_moves=True, po_moves=True, ready=True):
+    """Wake with READY 1.905 us after EN, OUT 0.2 LSB above code 63, PB on a 50 ns and PO on a 100 ns
+    time constant."""
     return deck("wake", title, [
         ".param code=63",
         "vdd vdd 0 1.2", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
@@ -185,20 +194,27 @@ def wake_deck(title, pb_moves=True, ready=True):
         "ipin 0 pin 5u", "vibias pin 0 0", "",
         "* Let PB fall 0.5 V with a 50 ns time constant from EN",
         "vpbdrive pbdrive 0 " + ("pwl(0 1.2 0.2u 1.2 0.2001u 0.7)" if pb_moves else "1.2"),
-        "rpb pbdrive pb 50k", "cpb pb 0 1p"])
+        "rpb pbdrive pb 50k", "cpb pb 0 1p", "",
+        "* Let PO fall 0.4 V with a 100 ns time constant from EN",
+        "vpodrive podrive 0 " + ("pwl(0 1.2 0.2u 1.2 0.2001u 0.8)" if po_moves else "1.2"),
+        "rpo podrive po 100k", "cpo po 0 1p"])
 
 
 def glitch_deck(title, vddq=True):
     """VDDQ at 1.2 V dips 30 mV 50 ns after a code change at 1 us and recovers by 1.5 us; a 50 mV dip
-    at 2.5 us lies outside the microsecond after the change."""
+    at 2.5 us lies outside the microsecond after the change. The held run's source sits on VDDQ."""
     node = "vddq" if vddq else "other"
     return deck("glitch", title, [
-        ".param time_b=1u",
+        ".param vdd=1.2 time_b=1u time_c=3u",
+        "vdd vdd 0 1.2",
         "vout out 0 pwl(0 0.59 1u 0.59 1.1u 0.6)",
         "vcode5 code5 0 pwl(0 0 1u 0 1.0001u 1.2 3u 1.2 3.0001u 0)", "",
-        "* Dip VDDQ after the change, and further outside the window",
-        f"vvddq {node} 0 pwl(0 1.2 1u 1.2 1.05u 1.17 1.5u 1.2 2.5u 1.2 2.55u 1.15 2.7u 1.2)",
-        f"rvddq {node} 0 1k"])
+        "* Dip VDDQ through 1 kohm after the change, and further outside the window",
+        "vdip dip 0 pwl(0 1.2 1u 1.2 1.05u 1.17 1.5u 1.2 2.5u 1.2 2.55u 1.15 2.7u 1.2)",
+        f"rdip dip {node} 1k", "",
+        "* Hold VDDQ in the second run",
+        "vhold vddq_hold 0 {vdd}",
+        f"rhold vddq_hold {node} 1e12"])
 
 
 def noise_deck(title, out=True):
@@ -238,15 +254,17 @@ def cases():
         "psrr_known.sp": psrr_deck("40 dB at code 32 and 60 dB at code 63 below a 1 MHz pole"),
         "psrr_missing_out.sp": psrr_deck("no node named out", out=False),
         "psrr_missing_pb.sp": psrr_deck("no node named pb", pb=False),
+        "psrr_missing_po.sp": psrr_deck("no node named po", po=False),
         "psrr_high_worst.sp": psrr_high_deck("worst PSRR at 20 MHz, worst PB residual at 100 kHz"),
         "psrr_dip.sp": psrr_dip_deck("20 dB at code 32 and 26 dB at code 63 at a 3 MHz resonance"),
         "supply_known.sp": supply_deck("known currents on every source"),
         "supply_missing_source.sp": supply_deck("no source named vdddec", decode_source=False),
         "glitch_droop_known.sp": glitch_deck("VDDQ dips 30 mV after the change"),
         "glitch_missing_vddq.sp": glitch_deck("no node named vddq", vddq=False),
-        "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on a 50 ns time constant"),
+        "wake_known.sp": wake_deck("READY 1.905 us after EN, OUT 0.2 LSB high, PB on 50 ns and PO on 100 ns"),
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
+        "wake_flat_po.sp": wake_deck("PO never moves", po_moves=False),
         "noise_resistor.sp": noise_deck("thermal noise of 10 and 40 kohm with 1 pF"),
         "noise_missing_out.sp": noise_deck("no node named out", out=False),
     }
