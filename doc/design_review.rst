@@ -5,8 +5,9 @@ The plan was read by reviewers who had only the specification and the plan. Each
 finding below was worked through a concrete case, accepted, and fixed in the plan.
 Findings R1 to R10 came before design, R11 to R15 from the first circuit's
 measurements, R16 to R20 from a review of the revised plan, R21 to R25 from the
-signed-off core run as a new user would run it, and R26 to R30 from a review of
-the plan's amplifier revision. The last column
+signed-off core run as a new user would run it, R26 to R30 from a review of
+the plan's amplifier revision, and R35 to R39 from a review of the drawn macro.
+The last column
 names the bench, and where it prints its figure, or the run that covers the case.
 
 Figures quoted in R1 to R20 and C1 come from ``signoff run signoff/divtap.toml``
@@ -237,44 +238,115 @@ tree and decode were drawn and simulated extracted as well.
        because the output source, with 0.19 V across it, leaves saturation
        (36.2 dB at 100 kHz and 15.4 dB at 1.9 MHz at ss, 1.08 V, 100 C).
      - major
-     - The amplifier revision, which follows.
-     - psrr at code 63; ``make crossings``
+     - The output source moved to its own line PO at half its old current
+       density (220u/2u at 55 uA). PSRR at 100 kHz, code 63, is 46.5 dB or more
+       at the three corners (project row psrr_100k_code63) and 39.7 dB at ss,
+       1.08 V, 100 C with worst-case passives, where it stays in
+       signoff/pending with the band (19.1 dB) and the open-loop gain at ff,
+       1.08 V, 100 C (55.8 dB). A source at 750 squares lost more PSRR to its
+       doubled gm and gate-drain capacitance than its headroom gained (note:
+       Output source on its own line).
+     - psrr prints ``psrr_100k_code63_db``; crossing rows of
+       signoff/divtap.toml through ``at``; ``make crossings``
    * - R26
      - Raising the mirror pole by current alone lifts the mirror's overdrive and
        leaves the pair's output-side device out of saturation at ff, 100 C,
        code 63, and the tail with about 0.1 V at ss, 0 C.
      - major
-     - The amplifier revision, which follows: the mirror changes shape at the
-       same gate area.
-     - stability and offset at every corner and crossing
+     - Reshaping at the same area fails too: the mirror's gate is its cascode's
+       drain, and 18u/4.5u at 7.5 uA leaves 16 mV for the cascode at ff, 100 C,
+       with the open-loop gain at 52 to 58 dB. The mirror keeps 9u/9u at
+       2.5 uA; the phase margin comes from a 1.2 pF feed-forward cap across the
+       divider's upper half and Rz. Worst-code phase margin 73.2 degrees at ff
+       (was 61.5), open-loop gain 60.0 dB at ff, offset within the margins.
+     - stability (``pm_codeK_deg``, ``gain_ol_codeK_db``) and offset at every
+       corner
    * - R27
      - A wider output source on PB couples OUT into PB through its gate-drain
        capacitance, so a code step lifts PB and cuts the tail's current.
      - major
-     - The amplifier revision, which follows: the output source gets a gate
-       line of its own.
-     - settling at ss, both directions; psrr prints each line's residual
+     - The output source has its own line PO, from its own diode POD on the
+       IBIAS pin, filtered by four rhigh units and tied to VDD by 7.8 pF; the
+       tail and cascode bias keep PB, whose current is turned round from POD.
+       PO's residual is -37.7 dB and PB's -31.3 dB at worst over the band.
+     - psrr prints ``pb_residual_db`` and ``po_residual_db`` (project rows
+       pb_residual and po_residual); settling at ss
    * - R28
      - Every device on PB runs at PA's inversion coefficient, so a low-inversion
        output source on PB makes the line's gate charge too large for the wake.
      - major
-     - The amplifier revision, which follows: separate lines and the wake
-       written as a charge budget.
-     - wake at every corner and crossing
+     - Each line has its own wake sink and arrival detector, and a bypass with
+       an NMOS dummy on the opposite phase. PB settles in 293 ns and PO in
+       224 ns at worst over the three corners; at the 1.08 V, 100 C crossings
+       PB takes 414 to 660 ns and PO up to 529 ns, listed in signoff/pending
+       (note: Wake of the two gate lines).
+     - wake prints ``pb_settle_ns`` and ``po_settle_ns`` (project rows
+       pb_settle and po_settle, crossing rows through ``at``)
    * - R29
      - A source at a low inversion coefficient leaks a large part of its on
        current with its gate at VDD.
      - major
-     - The amplifier revision, which follows: a PMOS switch in series with the
-       output source and the tail.
-     - supply at ff
+     - A PMOS switch in series on the VDD side of the output source (40u/0.13u)
+       and of the tail (4u/0.13u), off in power-down. At ff, 1.32 V, 100 C the
+       output source group leaks 21.0 nA, the tail 1.2 nA, the cascode bias
+       0.7 nA and the lines and logic 80.4 nA; the macro's power-down current is
+       157.9 nA against 200 nA.
+     - supply prints ``pd_output_source_na``, ``pd_tail_na``,
+       ``pd_cascode_bias_na`` and ``pd_lines_logic_na``
    * - R30
      - A 2% overshoot still leaves 1.5 to 4 LSB ns of glitch area, and the VDDQ
        droop at the major carry adds a term that stays at any phase margin.
      - major for the revision's aim
-     - The amplifier revision, which follows: overshoot target 0.4%, and the
-       glitch bench prints the overshoot and droop terms apart.
-     - glitch at every corner
+     - A 1 LSB step overshoots by at most 0.085% (ff; project row overshoot).
+       The glitch bench reruns the step with VDDQ held and prints the loop term
+       (0.18 LSB ns at ff) and the droop term (0.51 LSB ns at tt) apart. Two more
+       VDDQ caps were the one recorded attempt on the droop term; the glitch
+       area is 0.14 to 0.52 LSB ns, a stretch row.
+     - glitch prints ``overshoot_pct``, ``glitch_loop_lsb_ns`` and
+       ``glitch_droop_lsb_ns``; unit tests with known answers
+   * - R35
+     - The macro was 247.15 by 565.40 um (0.140 mm2) with 15% of it covered by
+       devices, the core 75,192 um2 at 17%.
+     - major
+     - The core is redrawn in two columns with its capacitors over the
+       resistors and the routing channel: 205.74 by 170.39 um, 35,056 um2. The
+       decode is a strip under the tree with its caps over it, and the macro is
+       230.00 by 267.59 um, 61,546 um2.
+     - project rows core_area (signoff/divtap_core.toml) and macro_area
+       (signoff/divtap_top.toml)
+   * - R36
+     - At ss the wake bench's operating point failed at an rhigh node inside
+       PB's filter and ngspice fell back to a transient operating point.
+     - minor
+     - The filters' inner nets (nf1, nfo1 to nfo3) are labelled in the layout,
+       and each line follows its diode through its bypass, closed in
+       power-down, so every filter node has a DC path. At every corner the
+       wake's operating point converges by dynamic gmin stepping, with no
+       transient fallback; at ss and ff ngspice first warns of a singular
+       matrix at a divider node.
+     - wake at every corner, its log
+   * - R37
+     - An empty file, run_sch_w.sp, sat at the project's root.
+     - minor
+     - Removed.
+     - the tree
+   * - R38
+     - CI took 1340 s on a clean clone, most of the faults' time in the divider
+       fault rerunning the model bench at every corner.
+     - minor
+     - The model bench runs the transistors' transfer beside the fit, 205.6 s
+       to 117.0 s at ss with the same figures. With the revision's rows and the
+       glitch bench's second run, CI took 807 s on a clean clone on 8 cores;
+       the longest single run is the model bench at ss, about 190 s.
+     - CI's wall time
+   * - R39
+     - The LEF's origin was not the lower-left corner, no pin had a direction
+       or use, and VDD and VSS were stubs on Metal5.
+     - minor
+     - The top's origin is (0,0); every pin has its DIRECTION and USE; VDD and
+       VSS are two pairs of 3 um stripes on TopMetal2 across the macro, with
+       TopMetal1 free under the upper pair outside the decode's cap plates.
+     - the top's configuration (LEF check); build/lef/divtap.lef
    * - C1
      - Rows that the specification sets on the extracted core (PSRR at 100 kHz,
        phase margin) were judged on schematics, so layout capacitance or an LVS

@@ -42,8 +42,11 @@ def run_bench(bench, corner):
     """Run one bench at one corner in its own folder and return the run folder."""
     out = ROOT / "build" / "plots" / f"{bench}_{corner}"
     print(f"running {bench} at {corner}", flush=True)
-    subprocess.run(["signoff", "sim", "signoff/divtap.toml", bench, "--corner", corner, "--out", str(out)],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    # signoff sim exits 1 when a row misses, crossing rows included, so judge the run by its files
+    result = subprocess.run(["signoff", "sim", "signoff/divtap.toml", bench, "--corner", corner, "--out", str(out)],
+                            cwd=ROOT, stdout=subprocess.DEVNULL)
+    if result.returncode not in (0, 1):
+        raise RuntimeError(f"signoff sim {bench} at {corner} failed with exit status {result.returncode}")
     print(f"finished {bench} at {corner}", flush=True)
     return out / "spec" / bench / corner
 
@@ -102,13 +105,14 @@ def main():
     finish(figure, axes, "step.png", "divtap code 0 to 63 step into 2 pF")
 
     # Plot the wake at the typical corner
-    time, enable, out, ready, bias = read_columns(folders["wake", "tt_1p20V_25C"] / "wake_waveform.txt", 5)
+    time, enable, out, ready, bias, output_line = read_columns(folders["wake", "tt_1p20V_25C"] / "wake_waveform.txt", 6)
     microseconds = [moment * 1e6 for moment in time]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(microseconds, enable, label="EN")
     axes.plot(microseconds, ready, label="READY")
     axes.plot(microseconds, out, label="OUT, code 63")
     axes.plot(microseconds, bias, label="PB")
+    axes.plot(microseconds, output_line, label="PO")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     finish(figure, axes, "wake.png", "divtap wake at tt_1p20V_25C, extracted core")

@@ -4,7 +4,7 @@ divtap is a 6-bit buffered resistor-string DAC hard macro for IHP SG13G2. It set
 
     OUT(k) = 2 VREFL + k (VREFH - VREFL) / 32,   k = CODE[5:0]
 
-Every PMOS current source takes its gate from the bias line PB, which is tied to VDD by a cap_cmim and fed from the pin diode PA through about a megohm of rhigh that carries no DC current. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier, and the filter keeps the IBIAS pin's capacitance off PB. The code-bit inverters run from VDDQ, a low-pass of VDD, so that VDD ripple stays off the pass-gate drive. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
+The PMOS current sources take their gates from two bias lines, each tied to VDD by a cap_cmim and fed from its own diode through a few hundred kilohms to a megohm of rhigh that carries no DC current. PO, from the pin diode POD, drives only the amplifier's output source, at half the current density of the tail, so that the source keeps its headroom at code 63 and a step at OUT does not disturb the tail. PB, from the diode PA, drives the tail and the cascode bias. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier, and the filters keep the IBIAS pin's capacitance off the lines. In power-down PMOS switches in series with the output source and the tail cut their leakage. The code-bit inverters run from VDDQ, a low-pass of VDD, so that VDD ripple stays off the pass-gate drive. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
 
 ```
  VREFH ── divtap_string (64 rppd, foot switch) ── VREFL           IBIAS (5 uA drawn out)
@@ -19,25 +19,25 @@ The divtap datasheet is the user guide: ports, operating conditions, the figures
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-25 (the CI run, 863 s on 8 cores). The string, tree, decode and core are each drawn and simulated as Magic's extraction of their layout, with wiring capacitance, joined by the analog top's schematic. The whole macro, extracted flat from the top's GDS with the wires between the leaves, gives the same absolute error (0.189 LSB at ff, `signoff/divtap_top.toml`). The model row comes from the model bench at each corner, which runs the Verilog-A model and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
+Every figure below comes from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-25 (the CI run, 807 s on 8 cores). The string, tree, decode and core are each drawn and simulated as Magic's extraction of their layout, with wiring capacitance, joined by the analog top's schematic. The whole macro, extracted flat from the top's GDS with the wires between the leaves, gives the same absolute error (0.159 LSB at ff, `signoff/divtap_top.toml`). The model row comes from the model bench at each corner, which runs the Verilog-A model and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.106 LSB | tt | met |
-| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.221 LSB | ff | met |
-| Absolute error over all 64 codes | at most 0.4 LSB | 0.189 LSB | ff | met, also on the whole macro extracted |
-| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 1.59 mV | tt | met |
-| PSRR at 100 kHz, code 32 | at least 40 dB | 47.0 dB | ff | met |
-| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 25.7 dB | ss | met |
-| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.009 dB | tt | met |
-| Phase margin into 2 pF, codes 0, 32, 40 and 63 | at least 55 deg | 61.5 deg (code 40) | ff | met |
-| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.71 us | ss | met |
-| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 27.6 LSB ns | ff | missed |
+| Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.207 LSB | tt | met |
+| Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.402 LSB | ss | met |
+| Absolute error over all 64 codes | at most 0.4 LSB | 0.159 LSB | ff | met, also on the whole macro extracted |
+| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 2.12 mV | tt | met |
+| PSRR at 100 kHz, code 32 | at least 40 dB | 48.4 dB | ss | met |
+| PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 23.0 dB | ss | met |
+| Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.006 dB | tt | met |
+| Phase margin into 2 pF, codes 0, 32, 40 and 63 | at least 55 deg | 73.2 deg (code 40) | ff | met |
+| Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.85 us | ss | met |
+| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed |
 | EN to READY | at most 2 us | 1.905 us | all | met |
-| OUT at code 63 when READY rises | at most 0.5 LSB | 0.061 LSB | ff | met |
-| Active current from VDD and the references | at most 120 uA | 72.4 uA | tt | met |
-| Power-down current, sequencer excluded | at most 200 nA | 112.3 nA | ff | met |
-| Model against the transistors, worst code | within 0.25 LSB | 0.0072 LSB | ff | met, model against the extracted leaves |
+| OUT at code 63 when READY rises | at most 0.5 LSB | 0.140 LSB | ff | met |
+| Active current from VDD and the references | at most 120 uA | 80.6 uA | tt | met |
+| Power-down current, sequencer excluded | at most 200 nA | 157.9 nA | ff | met |
+| Model against the transistors, worst code | within 0.25 LSB | 0.0041 LSB | ff | met, model against the extracted leaves |
 | Sequencer testbench around the model | 0 failures | 0 failures | tt | met, model (typical card) and Icarus |
 | Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
 | Sequencer routed through the kit's OpenROAD flow | 0 violations | 0 | | met, routed block |
@@ -48,18 +48,22 @@ The configuration adds rows of the project's own from the design review, all met
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
 | IBIAS pin current | 4.9 to 5.1 uA | 5.013 uA | ff |
-| PB settled within 10 mV after EN | at most 300 ns | 157 ns | ff |
-| Worst PSRR from 100 kHz to 20 MHz, codes 32 and 63 | at least 20 dB | 20.6 dB | ss |
-| Worst residual of PB against VDD over the same band | at most -30 dB | -34.6 dB | ss |
-| PSRR at 100 kHz with margin | at least 43 dB | 47.0 dB | ff |
-| Open-loop gain at codes 0, 32, 40 and 63 | at least 60 dB | 60.4 dB | ff |
-| Systematic input offset | within 0.3 mV | 0.11 mV | ff |
-| Absolute error with margin | at most 0.3 LSB | 0.189 LSB | ff |
-| Offset, 30 samples, with margin | within 2.3 mV | 1.61 mV | ss |
-| Decode power-down current | at most 80 nA | 45.5 nA | ff |
-| Output noise, 100 Hz to 100 MHz, code 32 (estimate from .noise) | at most 940 uV | 212 uV | ff |
+| PB settled within 10 mV after EN | at most 300 ns | 293 ns | ss |
+| PO settled within 10 mV after EN | at most 300 ns | 224 ns | ss |
+| Worst PSRR from 100 kHz to 20 MHz, codes 32 and 63 | at least 20 dB | 20.9 dB | ss |
+| PSRR at 100 kHz, code 63 | at least 40 dB | 46.6 dB | ss |
+| Worst residual of PB against VDD over the same band | at most -30 dB | -31.3 dB | ff |
+| Worst residual of PO against VDD over the same band | at most -30 dB | -37.7 dB | ff |
+| PSRR at 100 kHz with margin | at least 43 dB | 48.4 dB | ss |
+| Open-loop gain at codes 0, 32, 40 and 63 | at least 60 dB | 60.0 dB | ff |
+| Overshoot of a 1 LSB code step, VDDQ held | at most 0.4% | 0.085% | ff |
+| Systematic input offset | within 0.3 mV | 0.018 mV | ss |
+| Absolute error with margin | at most 0.3 LSB | 0.159 LSB | ff |
+| Offset, 30 samples, with margin | within 2.3 mV | 2.16 mV | ss |
+| Decode power-down current | at most 80 nA | 46.1 nA | ff |
+| Output noise, 100 Hz to 100 MHz, code 32 (estimate from .noise) | at most 940 uV | 185 uV | ff |
 
-Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.186 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.046 us of the transistors' (ss, 0.665 us against 0.711 us) against a limit of 0.1 us.
+Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.158 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.022 us of the transistors' (ss) against a limit of 0.1 us.
 
 The active, power-down and offset rows are also run at every corner.
 
@@ -69,26 +73,28 @@ Each leaf has a configuration of its own (kind analog) that passes the kit's DRC
 |---|---|---|---|---|
 | `signoff/divtap_string.toml` | worst tap against the ideal ladder, at OUT | at most 0.1 LSB | 0.085 LSB | ff |
 | `signoff/divtap_tree.toml` | path from tap 63 to SEL at code 63 | at most 150 kohm | 53.9 kohm | ss |
-| `signoff/divtap_decode.toml` | B to BN skew, every bit and edge, extracted tree as the load | at most 50 ps | 21.3 ps | ff |
-| `signoff/divtap_core.toml` | phase margin of the core alone, SEL through an rppd stand-in for the tree | at least 55 deg | 60.0 deg | ff |
-| `signoff/divtap_top.toml` | absolute error over all 64 codes, whole macro extracted | at most 0.4 LSB | 0.189 LSB | ff |
+| `signoff/divtap_decode.toml` | B to BN skew, every bit and edge, extracted tree as the load | at most 50 ps | 37.4 ps | ss |
+| `signoff/divtap_core.toml` | phase margin of the core alone, SEL through an rppd stand-in for the tree | at least 55 deg | 71.8 deg | ff |
+| `signoff/divtap_core.toml` | area of the drawn core | at most 40,000 um2 | 35,056 um2 | |
+| `signoff/divtap_top.toml` | absolute error over all 64 codes, whole macro extracted | at most 0.4 LSB | 0.159 LSB | ff |
+| `signoff/divtap_top.toml` | area of the assembled macro | at most 70,000 um2 | 61,546 um2 | |
 
-The macro measures 247.15 by 565.40 um (0.140 mm2). `make layout` builds its GDS and `make lef` its LEF abstract; neither is committed. The project's rule script finds no LU.b or wide-metal violation on any leaf or on the top (`make rules`).
+The macro measures 230.00 by 267.59 um (0.062 mm2) with its origin at the lower-left corner, and the core 205.74 by 170.39 um (35,056 um2); both are rows of their configurations. `make layout` builds the GDS and `make lef` the LEF abstract, in which every pin has its direction and use and VDD and VSS run as two pairs of 3 um stripes on TopMetal2 across the macro for the flow's power grid; neither file is committed. The project's rule script finds no LU.b or wide-metal violation on any leaf or on the top (`make rules`).
 
 The sequencer's routing and slack rows come from `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
 
-The glitch row is a stretch row. The tree's switching is not what fills it: OUT moves by at most 0.04 LSB in the first 10 ns after either change at any corner. The area is the loop's overshoot of the new level, which peaks 230 to 350 ns after each edge (the glitch bench prints the peak past the new level at each edge), and the VDDQ droop at the major carry moves area between the two edges. The amplifier revision that follows this release aims at a code step without overshoot.
+The glitch row is a stretch row. The bench reruns each step with the decode's supply VDDQ held by an ideal source and prints the loop's term and the droop's term apart. The revised loop overshoots a 1 LSB step by at most 0.085% (ff), so its term is at most 0.18 LSB ns; what is left is the VDDQ droop at the major carry, 0.51 LSB ns at tt, where the whole area reads 0.516 LSB ns against 0.5.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the four drawn leaves extracted. `signoff/divtap_string.toml`, `signoff/divtap_tree.toml`, `signoff/divtap_decode.toml` and `signoff/divtap_core.toml` check each leaf alone (DRC, LVS and one row), and `signoff/divtap_top.toml` checks the assembled macro (DRC, LVS against `netlist/divtap.sp`, the LEF and one row on the whole macro extracted). Only a run whose last line is SIGNOFF PASS is signed off. In the CI run every configuration ends with SIGNOFF PASS, with the planted faults caught, except `signoff/divtap_core.toml`, which ends with SIGNOFF OPEN because of the two rule rows below. CI prints `signoff/pending` after each run. Its other rows are the project's own: three rows missed at corner crossings outside CI after three recorded attempts, each with its best figure.
+The project needs the `signoff` tool on the PATH. It runs every bench at the three corners of the specification, with a fixed-seed mismatch run for the offset, and holds each figure to its limit. `signoff/divtap.toml` holds every row of the specification and simulates the four drawn leaves extracted. `signoff/divtap_string.toml`, `signoff/divtap_tree.toml`, `signoff/divtap_decode.toml` and `signoff/divtap_core.toml` check each leaf alone (DRC, LVS and one row), and `signoff/divtap_top.toml` checks the assembled macro (DRC, LVS against `netlist/divtap.sp`, the LEF and one row on the whole macro extracted). Only a run whose last line is SIGNOFF PASS is signed off. In the CI run the string, tree, decode and top configurations end with SIGNOFF PASS and the planted faults are caught. `signoff/divtap_core.toml` ends with SIGNOFF OPEN because of the two rule rows below. CI prints `signoff/pending` after each run. Its other rows are the project's own: five rows of `signoff/divtap.toml` missed at the 1.08 V, 100 C crossings, which signoff runs through `at` on the psrr, stability and wake benches (PSRR at 100 kHz and over the band at code 63, the open-loop gain at code 63, and each gate line's settling), each with its figure and its attempts; the plan's 0.8 us design target for settling, missed at 0.85 us; and the one recorded attempt on the glitch area's VDDQ droop term. With those rows open, `signoff/divtap.toml` ends with SIGNOFF OPEN.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy of the project, show that the rows catch a designer's slip (the CI run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `pb_cap_to_vss` | PB's capacitor returned to VSS, in the schematic and the layout | PSRR at 100 kHz, 21.9 dB at ss |
-| `divider_unit_length` | the divider's unit at the VSS end drawn 59 um long instead of 95 um | the model's absolute error, 4.89 LSB at ss |
+| `pb_cap_to_vss` | PB's capacitor returned to VSS, in the schematic and the layout | PB's residual against VDD |
+| `divider_unit_length` | the divider's unit at the VSS end drawn 59 um long instead of 95 um | the model's absolute error |
 | `ready_one_early` | READY raised on the 95th CLK edge | the sequencer testbench, 3 failures |
 | `pair_well_to_vdd` | the input pair's n-well tied to VDD in the layout | LVS of the core |
 

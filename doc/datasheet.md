@@ -56,45 +56,50 @@ Nominal devices unless the condition says otherwise.
 
 | Parameter | Condition | Source | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| Absolute error, worst of 64 codes | | E | 0.103 | 0.101 | 0.189 | 0.4 | LSB |
-| Absolute error, worst of 64 codes | | W | 0.103 | 0.101 | 0.189 | | LSB |
-| Error at code 0 | | E | 0.103 | 0.101 | 0.189 | | LSB |
-| Error at code 63 | | E | -0.063 | -0.056 | -0.076 | | LSB |
+| Absolute error, worst of 64 codes | | E | 0.096 | 0.097 | 0.159 | 0.4 | LSB |
+| Absolute error, worst of 64 codes | | W | 0.096 | 0.097 | 0.159 | | LSB |
+| Error at code 63 | | E | -0.066 | -0.057 | -0.108 | | LSB |
 | Largest DNL | | E | 0.003 | 0.003 | 0.007 | | LSB |
-| Absolute error, worst of 64 codes | | M | 0.100 | 0.098 | 0.186 | | LSB |
-| Model less transistors, worst code | | M, E | 0.003 | 0.003 | 0.007 | 0.25 | LSB |
-| Input offset, nominal devices | code 32 | E | 0.02 | 0.03 | 0.11 | | mV |
-| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | E | 1.59 | 1.61 | 1.61 | 2.8 | mV |
-| PSRR at 100 kHz | code 32 | E | 48.1 | 48.4 | 47.0 | 40 | dB |
-| PSRR at 100 kHz | code 63 | E | 52.8 | 45.5 | 51.8 | | dB |
-| PSRR at 1 MHz | code 32 | E | 37.7 | 37.6 | 34.0 | | dB |
-| PSRR at 20 MHz | code 32 | E | 26.1 | 25.7 | 26.6 | 20 (stretch) | dB |
-| Worst PSRR from 100 kHz to 20 MHz | codes 32 and 63 | E | 24.7 | 20.6 | 25.4 | | dB |
-| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | E | 0.009 | 0.009 | 0.003 | 3 | dB |
-| Phase margin | code 0 / 32 / 40 / 63 | E | 68.7 / 63.6 / 63.5 / 65.8 | 70.4 / 64.7 / 64.3 / 65.4 | 65.9 / 61.5 / 61.5 / 63.6 | 55 | deg |
-| Loop crossover | code 40 | E | 1.22 | 1.16 | 1.13 | | MHz |
-| Open-loop gain | code 0 / 32 / 40 / 63 | E | 70.5 / 76.0 / 76.7 / 77.4 | 71.9 / 77.0 / 77.6 / 75.7 | 60.4 / 63.7 / 63.4 / 61.7 | | dB |
-| Settling, code 0 to 63 | within 0.5 LSB | E | 0.471 | 0.711 | 0.660 | 1.0 | us |
-| Settling, code 0 to 63 | within 0.5 LSB | M | 0.478 | 0.665 | 0.653 | | us |
-| Worst settling of any code step | within 0.5 LSB, 4032 steps | M | 0.585 | 0.665 | 0.678 | | us |
-| Slew, 20 to 80% | code 0 to 63 | E | 1.63 | 1.51 | 1.72 | | V/us |
-| Glitch area | codes 31 to 32 and back | E | 17.0 | 14.9 | 27.6 | 0.5 (stretch) | LSB ns |
-| Overshoot past the new level, 1 LSB step | 31 to 32 / 32 to 31 | E | 0.066 / 0.106 | 0.069 / 0.070 | 0.076 / 0.154 | | LSB |
-| VDDQ droop at the 31 to 32 change | | E | 43.5 | 33.6 | 56.0 | | mV |
-| Output noise density at 10 kHz | code 32 | E, .noise | 125 | 123 | 140 | | nV/rtHz |
-| Output noise, 100 Hz to 100 MHz | code 32 | E, .noise | 191 | 184 | 212 | | uV rms |
-| Active current | VDD and references, code 63 | E | 72.4 | 70.3 | 73.9 | 120 (tt) | uA |
-| Power-down current | VDD and references, sequencer excluded | E | 9.4 | 9.6 | 112.3 | 200 (ff) | nA |
+| Absolute error, worst of 64 codes | | M | 0.093 | 0.094 | 0.158 | | LSB |
+| Model less transistors, worst code | | M, E | 0.003 | 0.003 | 0.004 | 0.25 | LSB |
+| Input offset, nominal devices | code 32 | E | 0.001 | 0.018 | -0.012 | | mV |
+| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | E | 2.12 | 2.16 | 2.02 | 2.8 | mV |
+| PSRR at 100 kHz | code 32 | E | 49.3 | 48.4 | 48.7 | 40 | dB |
+| PSRR at 100 kHz | code 63 | E | 52.9 | 46.6 | 53.1 | | dB |
+| PSRR at 1 MHz | code 32 | E | 37.5 | 34.9 | 36.5 | | dB |
+| PSRR at 20 MHz | code 32 | E | 23.4 | 23.0 | 23.4 | 20 (stretch) | dB |
+| Worst PSRR from 100 kHz to 20 MHz | codes 32 and 63 | E | 22.8 | 20.9 | 23.1 | | dB |
+| Worst residual of PB, PO against VDD | 100 kHz to 20 MHz, codes 32 and 63 | E | -34.1, -38.9 | -35.0, -39.2 | -31.3, -37.7 | | dB |
+| Ripple transient against ac PSRR | 5 mV at 1 MHz on VDD | E | 0.006 | 0.005 | 0.003 | 3 | dB |
+| Phase margin | code 0 / 32 / 40 / 63 | E | 82.7 / 77.8 / 77.8 / 79.9 | 85.9 / 80.4 / 80.1 / 80.4 | 77.5 / 73.3 / 73.2 / 75.4 | 55 | deg |
+| Loop crossover | code 40 | E | 1.08 | 1.00 | 1.01 | | MHz |
+| Open-loop gain | code 0 / 32 / 40 / 63 | E | 70.6 / 75.9 / 76.5 / 77.3 | 72.0 / 76.9 / 77.5 / 77.1 | 60.0 / 62.4 / 62.1 / 60.3 | | dB |
+| Settling, code 0 to 63 | within 0.5 LSB | E | 0.774 | 0.853 | 0.694 | 1.0 | us |
+| Settling, code 0 to 63 | within 0.5 LSB | M | 0.780 | 0.875 | 0.699 | | us |
+| Slew, 20 to 80% | code 0 to 63 | E | 1.30 | 1.15 | 1.41 | | V/us |
+| Glitch area | codes 31 to 32 and back | E | 0.516 | 0.140 | 0.397 | 0.5 (stretch) | LSB ns |
+| Glitch area, loop term | VDDQ held | E | 0.009 | 0.009 | 0.177 | | LSB ns |
+| Glitch area, VDDQ droop term | normal run less held run | E | 0.507 | 0.130 | 0.309 | | LSB ns |
+| Overshoot past the new level, 1 LSB step | VDDQ held, worse edge | E | 0.0001 | 0.0008 | 0.085 | 0.4 | % |
+| VDDQ droop at the 31 to 32 change | | E | 30.8 | 23.7 | 39.5 | | mV |
+| Output noise density at 10 kHz | code 32 | E, .noise | 125 | 124 | 139 | | nV/rtHz |
+| Output noise, 100 Hz to 100 MHz | code 32 | E, .noise | 165 | 158 | 185 | | uV rms |
+| Active current | VDD and references, code 63 | E | 80.6 | 77.4 | 83.5 | 120 (tt) | uA |
+| Power-down current | VDD and references, sequencer excluded | E | 11.3 | 9.9 | 157.9 | 200 (ff) | nA |
+| PB settled within 10 mV after EN | | E | 160 | 293 | 191 | | ns |
+| PO settled within 10 mV after EN | | E | 125 | 224 | 82 | | ns |
 
-The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). The worst settling of any code step is the model's record over every step from one code to another (`make model-records`, 2026-12-25, outside CI).
+The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). Every E, M and W figure comes from the CI run of 2026-12-25 after the amplifier revision.
 
-The glitch area is not the tree's charge. In the glitch bench's waveforms of the CI run, OUT moves by at most 0.04 LSB in the first 10 ns after either change at any corner. The area is the loop's overshoot of the new level, which peaks 230 to 350 ns after the edge and decays over several hundred ns, so a 1 LSB step leaves 15 to 28 LSB ns. VDDQ's droop at the major carry recovers over about 1.5 us and moves area between the two edges.
+The loop is compensated for a code step without overshoot. A feed-forward cap of 1.2 pF across the divider's upper half and the Miller cap's nulling resistor hold the phase margin at 73 degrees or more at every code, and a 1 LSB step overshoots its new level by at most 0.085% of the step. The same cap slows the last approach of a large step, so the code 0 to 63 step takes 0.85 us at ss against 0.71 us before the revision.
 
-The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench runs .noise on the static chain at codes 32 and 63 with the sequencer left out. They come from the noise bench of the CI run. The input pair's flicker noise dominates at 10 kHz. At code 63 the total is 184, 180 and 204 uV at tt, ss and ff. The largest, 212 uV at code 32 at ff, is 0.023 LSB rms.
+The glitch bench runs each 1 LSB step twice, once as it is and once with the decode's supply VDDQ held by an ideal source. The held run gives the loop's term, and the difference gives the droop's term. With the loop no longer overshooting, the area is almost all VDDQ's droop at the major carry, which moves the gates of the conducting pass gates while it recovers.
 
-VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PB's residual against VDD into a current at OUT. With each path rippled alone (`make psrr-extra`, 2026-12-25, run before the string, tree and decode were drawn, so with those three as schematics), the decode's path gives 49.4 dB at 100 kHz at tt and stays above 45 dB over the band, so it sets the PSRR at 100 kHz. The core's path gives 57.4 dB at 100 kHz, and its worst over the band, 24.7 dB at tt and 20.6 dB at ss at code 63, 20 MHz, sets the PSRR at high frequency. A 5 mV ripple at 20 MHz therefore moves OUT by at most about 0.5 mV (0.05 LSB). With 5 pF on the IBIAS pin instead of 1 pF, the worst PSRR over the band is 24.8, 20.6 and 24.1 dB and PB's worst residual -33.2, -33.0 and -30.2 dB at tt, ss and ff (same run).
+The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench runs .noise on the static chain at codes 32 and 63 with the sequencer left out. The input pair's flicker noise dominates at 10 kHz. The largest total, 185 uV at code 32 at ff, is 0.020 LSB rms.
 
-The power-down current at ff is 45.5 nA in the decode, which stays powered and drives the tree's gates, 63.5 nA in the core and 3.3 nA from the references. The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
+VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PO's residual against VDD into a current at OUT. PO carries only the output source, filtered by four 100 um rhigh units and held to VDD by 7.8 pF, and its residual stays under -37.7 dB over the band. The PSRR at 20 MHz, code 63, at ss is set mostly by the output stage itself: with PO held ideal in a copy of the extracted netlist it rose by only 1 to 2 dB.
+
+The power-down current at ff is 46.1 nA in the decode, which stays powered and drives the tree's gates, 108.2 nA in the core and 3.6 nA from the references. Of the core's share, the output source leaks 21.0 nA through its power-down switch, the tail 1.2 nA and the cascode bias 0.7 nA; the rest is the two lines' diodes, sinks and switches and the logic (supply bench, schematic copies of the bias and amplifier held in power-down). The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
 
 ### Curves
 
@@ -110,19 +115,22 @@ The curves are drawn by `scripts/plot_datasheet.py` (`make plots`, 2026-12-25, b
 
 EN rising turns on the bias, the amplifier and the string at once, through logic only. The sequencer synchronises EN in two stages, releases the clamp on the 32nd rising CLK edge after EN and raises READY on the 96th. At 50 MHz READY rises 1.90 to 1.92 us after EN.
 
-During the wake the bias filter is bypassed, so that PB follows PA without the filter's time constant, and a sink of 15 to 20 uA pulls PA down until a detector on PB finds it near its final value. The bypass opens about 0.55 us after the clamp release, once OUT's rise has passed through the output source into PB and PA has absorbed it.
+During the wake both bias filters are bypassed, so that PO follows its diode POD and PB follows PA without the filters' time constants. A sink on each diode pulls it down until a detector on its line finds the line near its final value. The bypasses open about 0.55 us after the clamp release, once OUT's rise has passed through the output source into PO and POD has absorbed it, and an NMOS dummy on each line takes back the bypass's charge as it opens.
 
 | Parameter | Source | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|---|
 | EN to READY | E | 1.905 | 1.905 | 1.905 | 2.0 | us |
-| OUT error at READY, code 63 | E | 0.060 | 0.052 | 0.061 | 0.5 | LSB |
-| PB settling after EN | E | 87 | 112 | 157 | | ns |
-| IBIAS pin current once awake | E | 5.004 | 5.001 | 5.013 | | uA |
-| Whole chain, worst error at its check points (wake, code steps, power-down) | E | 0.106 | 0.101 | 0.222 | 0.5 | LSB |
+| OUT error at READY, code 63 | E | 0.087 | 0.079 | 0.140 | 0.5 | LSB |
+| PB settling after EN | E | 160 | 293 | 191 | | ns |
+| PO settling after EN | E | 125 | 224 | 82 | | ns |
+| IBIAS pin current once awake | E | 5.005 | 5.001 | 5.013 | | uA |
+| Whole chain, worst error at its check points (wake, code steps, power-down) | E | 0.207 | 0.402 | 0.176 | 0.5 | LSB |
+
+The whole chain's worst point at ss is its second check, a code step read at a fixed time after the change; the revised loop's slower large-step approach (0.85 us at ss) leaves it at 0.40 LSB.
 
 ![Wake at code 63](plots/wake.png)
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, PA and PB are pulled to VDD, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. Hold RST_N or EN low at power-up, so that the sequencer starts from a known state.
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. Hold RST_N or EN low at power-up, so that the sequencer starts from a known state.
 
 ### Sequencer
 
@@ -151,29 +159,27 @@ You load the compiled model with `pre_osdi build/model/divtap.osdi` (`make model
 
     ndut vdd vss vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap_card
 
-The model bench fits each card at its corner (`make model-cards`, 2026-12-25, before the string, tree and decode were drawn, so with the core extracted and those three as schematics). In the CI run, with all four leaves extracted, the model still agrees with the transistors within 0.0072 LSB. It reads the 64 taps at SEL from the string, tree and decode, and the tree's path resistance at codes 0 and 63. It fits the buffer's gain error and offset as a least-squares line through five SEL levels on the core alone. It takes the slew rates from the 20 to 80% slope of a step between the end taps, and fits each time constant so that the model settles its edge within 0.5 LSB when the core does. Each edge drives SEL through the path resistance of the tap it ends on, since the input pair's kick returns through that path while the amplifier slews.
+The model bench fits each card at its corner (`make model-cards`, 2026-12-25, after the amplifier revision, with all four leaves extracted). In the CI run the model agrees with the transistors within 0.0041 LSB. It reads the 64 taps at SEL from the string, tree and decode, and the tree's path resistance at codes 0 and 63. It fits the buffer's gain error and offset as a least-squares line through five SEL levels on the core alone. It takes the slew rates from the 20 to 80% slope of a step between the end taps, and fits each time constant so that the model settles its edge within 0.5 LSB when the core does. Each edge drives SEL through the path resistance of the tap it ends on, since the input pair's kick returns through that path while the amplifier slews.
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| gain_error | -0.041 | -0.037 | -0.160 | % |
-| vos | 0.156 | 0.151 | 0.610 | mV |
-| Worst residual of the buffer's line | 0.003 | 0.003 | 0.007 | LSB |
-| tau_rise / tau_fall | 58 / 89 | 107 / 49 | 114 / 116 | ns |
-| slew_rise / slew_fall | 1.63 / 1.58 | 1.50 / 1.47 | 1.72 / 1.62 | V/us |
+| gain_error | -0.036 | -0.033 | -0.164 | % |
+| vos | 0.118 | 0.128 | 0.489 | mV |
+| Worst residual of the buffer's line | 0.003 | 0.003 | 0.004 | LSB |
+| tau_rise / tau_fall | 127 / 126 | 141 / 150 | 112 / 92 | ns |
+| slew_rise / slew_fall | 1.30 / 1.32 | 1.15 / 1.16 | 1.41 / 1.39 | V/us |
 | r_string | 102.2 | 111.9 | 92.8 | kohm |
-| i_active / i_pd | 62.5 uA / 4.1 nA | 61.8 uA / 0.4 nA | 63.2 uA / 125 nA | |
+| i_active / i_pd | 70.7 uA / 5.4 nA | 68.6 uA / 0.6 nA | 72.7 uA / 174 nA | |
 
 The bench then runs the transfer and settling benches of the specification twice, once on the whole chain of transistors and once with the model in its place.
 
 | Figure | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|
-| Model less transistors, worst of 64 codes | 0.0033 | 0.0028 | 0.0073 | 0.25 | LSB |
-| Model's absolute error, worst of 64 codes | 0.100 | 0.098 | 0.186 | 0.3 (project) | LSB |
-| Code 0 to 63 settling, transistors | 0.472 | 0.712 | 0.660 | | us |
-| Code 0 to 63 settling, model | 0.478 | 0.665 | 0.653 | | us |
-| Model less transistors, settling | +0.006 | -0.047 | -0.007 | within 0.1 (project) | us |
-
-The model settles 0.047 us early at ss, because the core's step does not see the decode's delay and the tree's slower ramp of SEL.
+| Model less transistors, worst of 64 codes | 0.0028 | 0.0025 | 0.0041 | 0.25 | LSB |
+| Model's absolute error, worst of 64 codes | 0.093 | 0.094 | 0.158 | 0.3 (project) | LSB |
+| Code 0 to 63 settling, transistors | 0.774 | 0.853 | 0.694 | | us |
+| Code 0 to 63 settling, model | 0.780 | 0.875 | 0.699 | | us |
+| Model less transistors, settling | +0.006 | +0.022 | +0.005 | within 0.1 (project) | us |
 
 Two records too long for CI use the model (`make model-records`, 2026-12-25, outside CI, on the cards above). The first settles every step from one code to another, 4032 in all, with the model of each corner. The second draws 300 fixed-seed mismatch samples of the string, tree, decode and core at each corner, one operating point each, and moves the card's tap errors, gain error and offset by each sample's change from the nominal run. The model then gives all 64 codes of each sample.
 
@@ -192,13 +198,7 @@ The offset sigma agrees with the offset bench's 300-sample runs (0.60, 0.61 and 
 
 ## Layout
 
-The macro is 247.15 by 565.40 um (0.140 mm2), with its ports on Metal3, Metal4 and Metal5 at its left and top edges. `make layout` draws it into `build/gds/divtap.gds` and `make lef` writes its LEF abstract (CLASS BLOCK, pins and obstructions) into `build/lef/divtap.lef` with Magic. Neither is committed.
-
-| Port | Layer | Edge |
-|---|---|---|
-| VREFL, CODE0 to CODE5 | Metal3 | left |
-| VDD, VSS, OUT, IBIAS, BIAS_EN, CLAMP | Metal5 | left |
-| VREFH | Metal4 | top |
+The macro is 230.00 by 267.59 um (0.062 mm2) with its origin at the lower-left corner and its ports on Metal3 to Metal5 at its edges. `make layout` draws it into `build/gds/divtap.gds` and `make lef` writes its LEF abstract into `build/lef/divtap.lef` with Magic. Neither is committed. In the LEF, CODE0 to CODE5, BIAS_EN and CLAMP are INPUT SIGNAL pins, OUT is OUTPUT ANALOG, VREFH, VREFL and IBIAS are INPUT ANALOG, and VDD and VSS are POWER and GROUND. VDD and VSS run as two pairs of 3 um stripes on TopMetal2 across the whole width, one pair over the string and the tree and one over the channel above the core, so that the flow's TopMetal1 and TopMetal2 grid (2.2 um at a 75.6 um pitch) can drop vias onto them wherever the macro is placed. TopMetal1 under the upper pair is free except where the decode's two upper capacitors lie, from x = 14.6 to 100.6 um.
 
 ![The macro](plots/macro_layout.png)
 
@@ -208,12 +208,12 @@ Each leaf is drawn by its own script under `scripts/layout/` from the kit's PCel
 |---|---|---|
 | divtap_string | 218.25 by 16.42 | 68 rppd units in one row at a 3 um pitch and one orientation, two dummies at each end, joined head to tail at alternating ends; each tap leaves on its own Metal2 line at the unit pitch; the foot switch in its own part of the tie ring at the VREFL end |
 | divtap_tree | 195.0 by 37.0 | level 1 at the tap pitch under the string, each higher level in its own row below, a VSS line between the B and BN lines of each level, SEL leaving the root under a VSS line |
-| divtap_decode | 112.61 by 100.81 | one slice a code bit at the left edge (BN inverter, first and second B inverter, NMOS in a tie ring, PMOS in a VDDQ well), then the six VDDQ resistors at one pitch and the four capacitors two by two |
-| divtap_core | 194.41 by 386.77 | see below |
+| divtap_decode | 173.44 by 85.20 | one strip: the 18 inverters in one NMOS row in a tie ring under one PMOS row in a VDDQ well, the six VDDQ resistors stacked beside them at one pitch, and the six capacitors in two rows on one VSS Metal5 plate over the inverters and the tree |
+| divtap_core | 205.74 by 170.39 | see below |
 
-The string lies on the tree, so that every tap line runs straight down to its level-1 pass gate and all 64 tap wires have the same length. The decode lies under the tree, and B and BN rise from its left edge to the tree's left edge on Metal4 columns. The core lies under a channel of Metal5 tracks, into which its port trunks rise. The channel joins FBI to FBO, brings SEL from the tree's root down the right side of the decode, brings PU from the string's foot switch down the left side, and carries the supplies and the core's ports to the left edge.
+The string lies on the tree, so that every tap line runs straight down to its level-1 pass gate and all 64 tap wires have the same length. The decode lies under the tree, and every B and BN line rises through a riser column at the tree's left edge, with the routes of each pair of equal length; a VSS plate on Metal5 covers the tree. The core lies at the bottom under a channel of Metal5 tracks, into which its port trunks rise.
 
-The core holds the matching. The input pair is a two-by-two common-centroid array of 8u/4u units (ABBA over BAAB) with dummies at both ends of each row, in an n-well tied to the common source. The NMOS mirror and its cascodes are interdigitated (ABBA) with dummies. The divider's eight units alternate between the upper and the lower half, with a dummy at each end. PA, the tail, the cascode bias, the output source and the other units on PB sit in one row with one orientation. The NMOS devices are in a substrate-tie ring, and each PMOS group has its own n-well with a tie strip. PB's capacitor has VDD on its bottom plate, and it and the filter's rhigh resistors lie in an n-well on VDD. Each row of devices has a channel of Metal3 tracks above it, and Metal4 trunks on the left join the channels and carry the port labels.
+The core holds the matching and is drawn in two columns. The resistors (the divider's eight units alternating between its upper and lower halves with a dummy at each end, Rz, and both bias filters in n-wells on VDD) form the left column, with the capacitors on MIM over them: PO's and PB's with VDD on the bottom plate, then Cc, the divider's feed-forward cap, the hold cap and the two detector caps. The device rows are stacked in the right column: the NMOS mirror, interdigitated with dummies; the cascodes and the NMOS mirror that feeds PA, each ABBA with dummies; the logic row with one half of the input pair; PB's row with the other half of the pair, so that the pair is a two-by-two common-centroid array of 8u/4u units (ABBA over BAAB) in an n-well tied to the common source; and PO's row, in which POD, the output source and its switch use one finger width and one orientation. The NMOS devices are in substrate-tie rings and each PMOS group has its own n-well with a tie strip. PO and PB run beside VDD shield tracks in every channel and beside VDD trunks, which halved PO's drawn coupling to other nets. Metal4 trunks between the columns join the channels and carry the port labels to the top edge.
 
 ![The drawn core](plots/core_layout.png)
 
@@ -221,26 +221,26 @@ Every leaf and the top pass the kit's DRC and match their schematics in LVS (`si
 
 ## Records outside CI
 
-Longer runs are make targets outside CI. Their results on 2026-12-25 are given here.
+Longer runs are make targets outside CI. Their results on 2026-12-25 are given here, each with the circuit it ran on.
 
 ### Offset over 300 samples
 
-Over 300 fixed-seed mismatch samples (`make offset300 CORNER=...`, 2026-12-25, with the core extracted and the string, tree and decode as schematics) the offset's mean plus 3 sigma is 1.84 mV at tt, 1.87 mV at ss and 1.83 mV at ff, with a sigma of 0.60, 0.61 and 0.56 mV.
+Over 300 fixed-seed mismatch samples (`make offset300 CORNER=...`, 2026-12-25, on the core before the amplifier revision, extracted, with the string, tree and decode as schematics; not rerun since) the offset's mean plus 3 sigma is 1.84 mV at tt, 1.87 mV at ss and 1.83 mV at ff, with a sigma of 0.60, 0.61 and 0.56 mV.
 
 ### Corner crossings
 
-The shortest benches were also run once at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, before the string, tree and decode were drawn, so with the core extracted and those three as schematics).
+The shortest benches also run at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, after the amplifier revision, with all four leaves extracted). The crossings at 1.08 V and 100 C at ss with worst-case passives and at ff are also rows of the CI run, through `at`.
 
-| Crossing | Absolute error (LSB) | Open-loop gain, worse code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz (dB) | Worst PSRR in band (dB) | PB residual (dB) | Error at READY (LSB) | PB settling (ns) |
+| Crossing | Absolute error (LSB) | Open-loop gain, worst code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz, code 32 / 63 (dB) | Worst PSRR in band (dB) | PB, PO residual (dB) | Error at READY (LSB) | PB, PO settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 100 C | 0.184 | 53.8 (code 63) | 64.4 | 0.71 | 46.1 | 14.5 (code 63) | -30.6 | 0.094 | 148 |
-| ss, 1.32 V, 0 C | 0.093 | 72.0 | 68.8 | 0.53 | 48.8 | 25.3 | -36.6 | 0.051 | 241 |
-| ss, 1.08 V, 100 C, passives bcs | 0.148 | 64.4 | 63.5 | 0.76 | 45.7 | 13.9 (code 63) | -30.0 | 0.054 | 254 |
-| ff, 1.32 V, 0 C, passives wcs | 0.094 | 71.0 | 68.7 | 0.53 | 48.5 | 25.2 | -36.7 | 0.053 | 277 |
-| ss, 1.08 V, 0 C, passives bcs | 0.114 | 71.3 | 60.8 | 0.63 | 47.5 | 20.4 | -33.7 | 0.073 | 89 |
-| ss, 1.08 V, 100 C, passives wcs | not run | not run | not run | not run | not run | not run | not run | 0.051 | 331 |
+| ff, 1.08 V, 100 C | 0.162 | 55.8 (code 63) | 72.4 | 0.68 | 47.3 / 41.4 | 20.1 | -31.2, -35.3 | 0.127 | 414, 296 |
+| ss, 1.32 V, 0 C | 0.087 | 72.0 | 81.7 | 0.88 | 50.5 / 56.9 | 23.0 | -35.6, -39.8 | 0.091 | 389, 233 |
+| ss, 1.08 V, 100 C, passives bcs | 0.140 | 66.3 | 72.5 | 0.66 | 45.7 / 39.8 | 19.5 | -30.7, -35.2 | 0.081 | 546, 422 |
+| ss, 1.08 V, 100 C, passives wcs | 0.125 | 66.9 | 78.2 | 0.97 | 46.4 / 39.7 | 19.1 | -34.1, -36.8 | 0.111 | 660, 529 |
+| ff, 1.32 V, 0 C, passives wcs | 0.086 | 70.8 | 81.1 | 0.84 | 51.0 / 59.4 | 23.2 | -35.8, -39.7 | 0.095 | 460, 244 |
+| ss, 1.08 V, 0 C, passives bcs | 0.113 | 71.5 | 73.8 | 0.59 | 47.6 / 46.1 | 21.4 | -32.2, -37.6 | 0.081 | 175, 176 |
 
-The crossing at ss, 1.08 V and 100 C with worst-case passives was added later and has run the wake bench only (`signoff sim benches/crossings/divtap_crossings.toml wake`, 2026-12-25, core extracted, string, tree and decode as schematics). There PB settles in 331 ns, against the project's 300 ns, and three attempts on the arrival detector did not bring every corner under 300 ns (note: PB settling at ss, 1.08 V, 100 C with worst-case passives). OUT is still within 0.051 LSB at READY. Every row of the specification holds at the five crossings that ran every bench. Two of the project's own rows are missed at 1.08 V and 100 C, both at code 63. There the output source has only 0.19 V across it and leaves saturation when hot, so the open-loop gain at code 63 falls to 53.8 dB at ff and the worst PSRR over the band to 14.5 dB at ff and 13.9 dB at ss near 2 MHz. The absolute error at those crossings is still 0.184 and 0.148 LSB, within the 0.3 LSB design target. Three attempts on the output source and the bias units recovered at best 57.0 dB and 17.0 dB, so the misses are listed in the signoff pending list with their figures.
+Every row of the specification holds at the six crossings; the code 0 to 63 step at ss, 1.08 V, 100 C with worst-case passives comes closest, at 0.97 us against 1 us. Several of the project's own rows are missed. At 1.08 V and 100 C the output source still has only 0.19 V across it at code 63, so there the PSRR at 100 kHz, code 63, is 39.7 to 39.8 dB at ss and the worst PSRR over the band 19.1 to 19.5 dB, and the open-loop gain at code 63 falls to 55.8 dB at ff. The gate lines' settling after EN misses 300 ns at four crossings, at worst 660 ns for PB and 529 ns for PO, although OUT is within 0.13 LSB at READY everywhere. The revision raised every one of these figures from before (36.2 dB, 13.9 to 15.4 dB and 53.8 dB) except the line settling, which was 331 ns at its worst crossing. The misses stand in the signoff pending list with their figures and attempts.
 
 ## Simulation conditions
 
@@ -265,8 +265,8 @@ Each bench is a plain ngspice deck under `benches/`, and its measurement is in `
 
 ## Not met or not characterised
 
-- The glitch area is a stretch row and is missed. The area is the loop's overshoot of the new level after a 1 LSB step, not the tree's charge (see Electrical characteristics).
-- At 1.08 V and 100 C the open-loop gain at code 63 (53.8 dB at ff) and the worst PSRR over the band (13.9 to 14.5 dB at code 63) miss the project's own rows, because the output source leaves saturation (see Corner crossings).
-- At ss, 1.08 V and 100 C with worst-case passives, PB settles in 331 ns against the project's 300 ns (see Corner crossings).
+- The glitch area is a stretch row and is missed at tt, 0.516 LSB ns against 0.5. The loop's term is under 0.2 LSB ns at every corner; the rest is VDDQ's droop at the major carry (see Electrical characteristics). Two more VDDQ capacitors cut the droop on the schematic but not on the extracted decode, for a reason not yet found.
+- At the 1.08 V, 100 C crossings the PSRR at 100 kHz, code 63 (39.7 dB at ss with worst-case passives), the worst PSRR over the band (19.1 dB there) and the open-loop gain at code 63 (55.8 dB at ff) miss the project's own rows, and the settling of the two gate lines after EN misses 300 ns at four crossings (PB up to 660 ns, PO up to 529 ns; see Corner crossings).
+- The code 0 to 63 step settles in 0.85 us at ss, within the specification's 1 us but over the plan's 0.8 us design target.
 - The model's mismatch record (Using the Verilog-A model) reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
 - signoff does not accept the rule script as a command bench, so the LU.b and wide-metal rows of the core's configuration are open. `make rules` checks the same rules in CI.
