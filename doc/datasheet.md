@@ -181,20 +181,20 @@ The bench then runs the transfer and settling benches of the specification twice
 | Code 0 to 63 settling, model | 0.780 | 0.875 | 0.699 | | us |
 | Model less transistors, settling | +0.006 | +0.022 | +0.005 | within 0.1 (project) | us |
 
-Two records too long for CI use the model (`make model-records`, 2026-12-25, outside CI, on the cards above). The first settles every step from one code to another, 4032 in all, with the model of each corner. The second draws 300 fixed-seed mismatch samples of the string, tree, decode and core at each corner, one operating point each, and moves the card's tap errors, gain error and offset by each sample's change from the nominal run. The model then gives all 64 codes of each sample.
+Two records too long for CI use the model (`make model-records`, 2026-12-25, outside CI, on the cards above, after the amplifier revision). The first settles every step from one code to another, 4032 in all, with the model of each corner. The second draws 300 fixed-seed mismatch samples of the string, tree, decode and core at each corner, one operating point each, and moves the card's tap errors, gain error and offset by each sample's change from the nominal run. The model then gives all 64 codes of each sample.
 
 | Record | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| Worst settling over every code step | 0.585 (63 to 0) | 0.665 (0 to 63) | 0.678 (63 to 0) | us |
-| Mean settling over every code step | 0.280 | 0.302 | 0.405 | us |
-| Worst absolute error of a sample, mean over 300 samples | 0.185 | 0.183 | 0.240 | LSB |
-| Same, sigma | 0.080 | 0.081 | 0.084 | LSB |
-| Same, worst sample | 0.566 | 0.572 | 0.622 | LSB |
-| Samples within 0.4 LSB | 98 | 98 | 94 | % |
+| Worst settling over every code step | 0.780 (0 to 63) | 0.902 (63 to 0) | 0.699 (0 to 63) | us |
+| Mean settling over every code step | 0.454 | 0.522 | 0.374 | us |
+| Worst absolute error of a sample, mean over 300 samples | 0.181 | 0.179 | 0.233 | LSB |
+| Same, sigma | 0.076 | 0.078 | 0.074 | LSB |
+| Same, worst sample | 0.545 | 0.544 | 0.555 | LSB |
+| Samples within 0.4 LSB | 98.7 | 98.7 | 97.3 | % |
 | Samples within 1 LSB | 100 | 100 | 100 | % |
-| Offset sigma of the samples | 0.585 | 0.594 | 0.553 | mV |
+| Offset sigma of the samples | 0.570 | 0.579 | 0.539 | mV |
 
-The offset sigma agrees with the offset bench's 300-sample runs (0.60, 0.61 and 0.56 mV). The specification holds the absolute error to 0.4 LSB with nominal devices, and the 1 LSB of the opening paragraph holds in every sample.
+Every code step settles within the specification's 1 us with the revised loop, the slowest being the falling end-to-end step at ss. The specification holds the absolute error to 0.4 LSB with nominal devices, and the 1 LSB of the opening paragraph holds in every sample.
 
 ## Layout
 
