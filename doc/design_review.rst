@@ -304,6 +304,15 @@ tree and decode were drawn and simulated extracted as well.
        area is 0.14 to 0.52 LSB ns, a stretch row.
      - glitch prints ``overshoot_pct``, ``glitch_loop_lsb_ns`` and
        ``glitch_droop_lsb_ns``; unit tests with known answers
+   * - R31 to R34
+     - Findings on the plan of the 3.3 V variant divtap_hv: the pair's headroom
+       at code 0 (R31), a cross-coupled shifter keeping its state when VDD is
+       lost (R32), the power-down budget of the lv inverters on VDD (R33), and
+       EN held low whenever VDDH is out of range (R34).
+     - major (R31, R32), minor (R33, R34)
+     - Open: the variant is not built yet, so no circuit, bench or row covers
+       them. They are listed in signoff/pending under divtap_hv.
+     - none yet
    * - R35
      - The macro was 247.15 by 565.40 um (0.140 mm2) with 15% of it covered by
        devices, the core 75,192 um2 at 17%.

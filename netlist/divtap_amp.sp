@@ -2,7 +2,7 @@
 .subckt divtap_amp INP INN OUT PB PO ENB VDD VSS
 
 * Tail, one unit of PB, behind its power-down switch
-* The switch drops under 3 mV at 5 uA at ss, 1.08 V, 0 C
+* 4u at 0.13u: a few mV at 5 uA in the operating points read while sizing, within the 10 mV budget
 xswt ST ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
 xtail TAIL PB ST VDD sg13_lv_pmos w=10u l=2u ng=2
 
@@ -37,7 +37,7 @@ xm6 OUT X VSS VSS sg13_lv_nmos w=55u l=4u ng=4
 * 110 squares at 55 uA, half the density of the old source on PB: about 20 mV more headroom at
 * code 63 for 6 dB more gm against PO's residual. Lower densities gained PSRR at the 1.08 V, 100 C
 * crossings but lost the 20 dB band at ss, 1.08 V, 0 C.
-* The switch costs under 3 mV at ss, 1.08 V, 0 C.
+* The switch, 40u at 0.13u, costs about 5 mV at 55 uA in the operating points read while sizing.
 xsw7 S7 ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4
 xm7 OUT PO S7 VDD sg13_lv_pmos w=220u l=2u ng=44
 

@@ -45,7 +45,8 @@ xnpa NPA NPA VSS VSS sg13_lv_nmos w=4u l=8u
 xpas PA NPA VSS VSS sg13_lv_nmos w=4u l=8u
 
 * Filter resistor from PA's gate to PB, gates only, in an n-well on VDD
-* Half of PO's: the pull-up's leakage at ff, 100 C flows through it and offsets PB from PA
+* Half of PO's: PB's residual reaches OUT only through the tail's common-mode current, and the
+* shorter filter lets the bypass's kick fade sooner after it opens
 xrf1 PA nf1 VDD rhigh w=0.5u l=100u
 xrf2 nf1 PB VDD rhigh w=0.5u l=100u
 
@@ -57,6 +58,7 @@ xcpb PB VDD cap_cmim w=44u l=44u
 * PMOS with its n-well on PA: without back bias it conducts at ss with PB near 0.55 V, where an
 * NMOS gate would sit below threshold. Sized for Ron under a third of PA's 1/gm at ss, 1.08 V, 0 C.
 xbyp PB BYPASS_B PA PA sg13_lv_pmos w=12u l=0.5u
+* Dummy as on PO, half the bypass's width
 xbyd PB HOLD_B PB VSS sg13_lv_nmos w=6u l=0.5u
 
 * Bypass hold after the clamp release
@@ -78,6 +80,7 @@ xpupod POD EN_I VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xpua PA EN_I VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * PO and PB follow their diodes through the bypasses, which are closed in power-down. A pull-up on
 * the filtered side leaked through the filter at ff, 100 C and offset the line from its diode by 5 mV.
+* NPA to VSS, so that PA's sink is off
 xpdnpa NPA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * Wake sinks, on from the enable until their line has arrived
@@ -91,10 +94,11 @@ xsk1 PA EN_I SK VSS sg13_lv_nmos w=1u l=4u
 xsk2 SK ARRIVED_B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Arrival detectors on PO and PB
-* About a unit on each line charges 14 fF and the drawn node once the line nears its final value, so
-* the sink stops within a few tens of mV of it and the diode settles the rest. Drawn, the node carries
-* twice the cap's own capacitance, and detectors of a third of a unit let the sinks pull the lines
-* 40 to 50 mV past their final values. Once tripped, each stays off until the next power-down.
+* Part of a unit on each line (0.6 of POD's, 0.4 of PA's) charges 14 fF and the drawn node once
+* the line nears its final value, so the sink stops within a few tens of mV of it and the diode
+* settles the rest. Drawn, the node carries twice the cap's own capacitance, and a 3 um detector on
+* PO let its sink pull PO about 40 mV past its final value. Once tripped, each stays off until the
+* next power-down.
 xdeto ARRIVEDO PO VDD VDD sg13_lv_pmos w=12u l=2u
 xdcapo ARRIVEDO VSS cap_cmim w=3u l=3u
 xdrsto ARRIVEDO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -19,4 +19,19 @@ The output source is 220u/2u in 44 fingers at 55 uA, on PO with four 100 um rhig
 
 ## Mirror
 
-The plan reshaped the NMOS mirror at the same gate area (18u/4.5u at 7.5 uA a side) to raise its pole. The mirror's gate is its cascode's drain, so its Vgs must hold both devices of the stack. At ff, 100 C every 81 um2 shape above 2.5 uA leaves 16 to 70 mV for the cascode, and with 18u/4.5u or 12u/6.75u the open-loop gain fell to 52 to 58 dB at code 32. The mirror stays 9u/9u at 2.5 uA. The phase margin comes instead from a 0.38 pF feed-forward cap across the divider's upper half, aimed at the pole of the divider's 25 kohm with the pair's gate capacitance (3 degrees), and from Cc at 2.9 pF with Rz at 25 um. The worst-code phase margin at ff, 1.08 V, 100 C rose from 60.5 to 71.0 degrees and a 1 LSB step at tt overshoots by under 0.01% of the step.
+The plan reshaped the NMOS mirror at the same gate area (18u/4.5u at 7.5 uA a side) to raise its pole. The mirror's gate is its cascode's drain, so its Vgs must hold both devices of the stack. At ff, 100 C every 81 um2 shape above 2.5 uA leaves 16 to 70 mV for the cascode, and with 18u/4.5u or 12u/6.75u the open-loop gain fell to 52 to 58 dB at code 32. The mirror stays 9u/9u at 2.5 uA, and the phase margin comes from the loop's passives instead (next section).
+
+## Loop on the extracted core
+
+On the schematic, a 0.38 pF feed-forward cap across the divider's upper half with Rz at 25 um gave a worst-code phase margin of 71 degrees at ff, 1.08 V, 100 C and a 1 LSB overshoot under 0.01% at tt. Extracted (`signoff run signoff/divtap.toml`), the same loop overshot by 2.2% at ff, 1.32 V, 100 C and 0.59% at tt, with 69.3 degrees at ff. Copies of the extracted glitch, settling and psrr decks with Rz, the feed-forward cap and Cc edited gave the trade:
+
+| Rz, feed-forward cap, Cc (um) | Overshoot at ff | Settling at ss, 0 C | Worst band PSRR at ss, 0 C |
+|---|---|---|---|
+| 25, 16, 44 | 2.24% | 0.70 us | 20.2 dB |
+| 35, 16, 44 | 1.13% | 0.74 us | 18.9 dB |
+| 35, 24, 44 | 0.10% | 0.83 us | 18.8 dB |
+| 25, 16, 52 | 0.0003% | 1.11 us | 20.1 dB |
+| 20, 26, 44 | 0.41% | 0.81 us | 20.9 dB |
+| 20, 28, 44 (kept) | 0.087% | 0.85 us | 20.9 dB |
+
+A longer Rz lets VDD ripple through Cc into X above 10 MHz, a larger Cc is slew-limited by the 5 uA tail, and the feed-forward cap slows the large step's last approach. The kept values meet the 0.4% overshoot row and the 20 dB band row, and miss the plan's 0.8 us settling target (0.853 us at ss in the CI run), which stands in the pending list. In the CI run of the revision the worst-code phase margin is 73.2 degrees at ff and the overshoot 0.085%.

@@ -16,3 +16,7 @@ With the mirror PMOS on the filtered line PO, PA's current followed PO's last 25
 ## Fix
 
 The mirror PMOS sits on POD, each bypass has an NMOS dummy on HOLD_B that turns off as the bypass opens, the detectors are smaller, and PB's filter is two rhigh units, which halves the offset that the pull-up's leakage puts across it at ff, 100 C. At ss, 1.08 V, 100 C with worst-case passives PB still takes 396 ns, since its last 40 mV follows POD's tail; that crossing row stays pending.
+
+## Drawn
+
+Extracted (`signoff sim signoff/divtap.toml wake`), the detectors' nodes carry their drawn wiring as well, and the same sizes let both sinks pull their lines 40 to 50 mV past their final values at ss and ff; PB then took 566 to 677 ns and PO 430 to 461 ns. Copies of the extracted wake decks with the detectors' widths edited gave PO's detector at 12 um and PB's at 4 um, and the pull-ups on the filtered side of each line, whose leakage offset PB from PA by 5 mV at ff, 100 C, were removed, since the closed bypasses hold the lines at their diodes in power-down. In the CI run of the revision PB settles in 160, 293 and 191 ns and PO in 125, 224 and 82 ns at tt, ss and ff.
