@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps seq model model-cards model-records layout lef flow test chain signoff crossings offset300 psrr-extra blocks rules plots clean
+.PHONY: all deps seq model model-cards model-records layout lef flow test chain signoff crossings crossings-hv offset300 psrr-extra blocks rules plots clean
 
 all: seq model layout
 
@@ -89,6 +89,13 @@ crossings: deps seq layout
 	@for corner in $(CROSSINGS); do for bench in transfer stability settling psrr wake; do \
 	  signoff sim benches/crossings/divtap_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$${bench}_$$corner | grep '^row' || exit 1; done; done
+
+# The 3.3 V variant's crossings outside CI: skewed processes and the two supplies apart
+HV_CROSSINGS := sf_1p20V_2p97V_100C fs_1p20V_2p97V_0C ss_1p08V_3p63V_0C ff_1p32V_2p97V_100C
+crossings-hv: deps seq layout
+	@for corner in $(HV_CROSSINGS); do for bench in stability transfer supply_loss; do \
+	  signoff sim benches/crossings/divtap_hv_crossings.toml $$bench --corner $$corner \
+	    --out build/crossings_hv/$${bench}_$$corner | grep '^row' || exit 1; done; done
 
 # Offset over 300 mismatch samples at one corner, outside CI
 CORNER ?= tt_1p20V_25C

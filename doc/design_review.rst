@@ -6,7 +6,8 @@ finding below was worked through a concrete case, accepted, and fixed in the pla
 Findings R1 to R10 came before design, R11 to R15 from the first circuit's
 measurements, R16 to R20 from a review of the revised plan, R21 to R25 from the
 signed-off core run as a new user would run it, R26 to R30 from a review of
-the plan's amplifier revision, and R35 to R39 from a review of the drawn macro.
+the plan's amplifier revision, R31 to R34 from a review of the 3.3 V variant's plan, and R35 to R39
+from a review of the drawn macro.
 The last column
 names the bench, and where it prints its figure, or the run that covers the case.
 
@@ -304,15 +305,58 @@ tree and decode were drawn and simulated extracted as well.
        area is 0.14 to 0.52 LSB ns, a stretch row.
      - glitch prints ``overshoot_pct``, ``glitch_loop_lsb_ns`` and
        ``glitch_droop_lsb_ns``; unit tests with known answers
-   * - R31 to R34
-     - Findings on the plan of the 3.3 V variant divtap_hv: the pair's headroom
-       at code 0 (R31), a cross-coupled shifter keeping its state when VDD is
-       lost (R32), the power-down budget of the lv inverters on VDD (R33), and
-       EN held low whenever VDDH is out of range (R34).
-     - major (R31, R32), minor (R33, R34)
-     - Open: the variant is not built yet, so no circuit, bench or row covers
-       them. They are listed in signoff/pending under divtap_hv.
-     - none yet
+   * - R31
+     - At code 0 the input pair's gates sit at 0.15 V. A pair at the gm/Id the
+       settling needs has its source near 0.83 V at tt, below the 1 V at which
+       a stacked hv cascode mirror holds its drains, so codes 0 to about 30
+       would lose the first stage's gain.
+     - major
+     - divtap_hv_amp uses a simple hv NMOS mirror (60u/5u) whose diode node
+       sits at one hv NMOS gate-source voltage, under a 40u/3u pair. The
+       pair's source-drain voltage at code 0 less 5 kT/q and 50 mV is
+       131.8 mV at tt, 150.7 mV at ss and 88.4 mV at ff
+       (project row headroom_code0), and the open-loop gain at code 0 is
+       77.8 dB or more (``signoff run signoff/divtap_hv.toml``, 2026-12-26).
+       ``make crossings-hv`` on the same day gave 43.3 mV at sf, 100 C and
+       194.8 mV at fs, 0 C, both with VDDH at 2.97 V.
+     - stability prints ``headroom_code0_mv`` and ``gain_ol_code0_db``; unit
+       tests with known answers (``tests/test_hv_measures.py``)
+   * - R32
+     - With EN high, VDD collapses while VDDH stays up. A cross-coupled
+       shifter keeps its state on leakage, so the macro keeps drawing about
+       80 uA from VDDH and OUT is driven to about 1.5 V at every code.
+     - major
+     - bias_en and clamp cross into VDDH through divtap_hv_ctrl, an hv NMOS
+       against a 0.3u/25u hv PMOS load with its gate at VSS, whose output
+       rests at the power-down state whenever the NMOS is off or VDD is
+       absent. The supply_loss bench wakes the macro at code 63, ramps VDD to
+       0 in 1 us with EN high and reads, 2 us later, at most 10.4 nA from
+       VDDH (ff) and at most 1.2 uV at OUT (``signoff run
+       signoff/divtap_hv.toml``, 2026-12-26). The planted fault
+       hv_ctrl_load_to_vddh returns the load's gate to VDDH and shows the
+       finding's case: 78 uA and 1.50 V at tt (``signoff sim``, supply_loss).
+     - supply_loss (project rows loss_current and loss_out, every corner);
+       fault ``hv_ctrl_load_to_vddh`` caught by loss_current
+   * - R33
+     - The variant keeps 17 lv inverters on VDD, which at 2 to 7 nA each at
+       ff, 1.32 V, 100 C could take the power-down current past 200 nA.
+     - minor
+     - The supply bench feeds the lv inverters (VDD), the hv shifters and
+       drivers (the decode's VDDH pin) and the rest (the core's VDDH pin and
+       the references) from separate sources. At ff the groups draw
+       21.2 nA, 2.2 nA and 17.4 nA, 40.8 nA in all (``signoff run
+       signoff/divtap_hv.toml``, 2026-12-26).
+     - supply prints ``pd_lv_inverters_na``, ``pd_hv_shifters_na`` and
+       ``pd_rest_na``; unit tests with known answers
+   * - R34
+     - VDDH drops and returns while EN and READY are high. The control
+       shifters come back active from their VDD inputs, the clamp is never
+       applied, and READY stays high while OUT climbs back from VSS.
+     - minor
+     - The variant's section of the README states that EN must be low
+       whenever VDDH is outside its range, not only at power-up. No bench
+       covers the case; the sequencer cannot see VDDH.
+     - none (a usage rule)
    * - R35
      - The macro was 247.15 by 565.40 um (0.140 mm2) with 15% of it covered by
        devices, the core 75,192 um2 at 17%.

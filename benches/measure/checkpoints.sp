@@ -10,6 +10,9 @@
 .csparam time_fourth={time_d}
 .csparam time_off={en_off}
 
+* Take the logic threshold from the deck's VDD, whichever source feeds it
+.csparam logic_half={vdd/2}
+
 .control
 save v(out) v(ready) v(en) i(vibias)
 let stop_time = time_off + 0.6e-6
@@ -54,7 +57,7 @@ let error_fourth_lsb = errors[3]
 let error_pd_lsb = errors[4]
 
 * Time EN to READY
-let half = @vdd[dc] / 2
+let half = logic_half
 let t_en = 0
 let t_ready = 0
 meas tran t_en when v(en)=$&half rise=1

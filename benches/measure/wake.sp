@@ -3,6 +3,9 @@
 * Take the code from the bench
 .csparam wake_code={code}
 
+* Take the logic threshold from the deck's VDD, whichever source feeds it
+.csparam logic_half={vdd/2}
+
 .control
 save v(out) v(ready) v(en) v(pb) v(po) i(vibias)
 tran 1n 2.6u 0 2n
@@ -11,7 +14,7 @@ tran 1n 2.6u 0 2n
 set wr_singlescale
 wrdata wake_waveform.txt v(en) v(out) v(ready) v(pb) v(po)
 let lsb = (@vrefh[dc] - @vrefl[dc]) / 32
-let half = @vdd[dc] / 2
+let half = logic_half
 
 * Find READY and the output at that instant
 let t_en = 0

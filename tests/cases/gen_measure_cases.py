@@ -30,8 +30,8 @@ def chain_deck(title, errors, pd_error, ready=True, out=True):
     node = "out" if out else "other"
     return deck("checkpoints", title, [
         "* Set the schedule of the chain bench",
-        ".param code_a=63 code_b=0 code_c=32 code_d=21 time_b=2.6u time_c=3.6u time_d=4.6u en_off=5.6u",
-        "vdd vdd 0 1.2", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
+        ".param code_a=63 code_b=0 code_c=32 code_d=21 time_b=2.6u time_c=3.6u time_d=4.6u en_off=5.6u vdd=1.2",
+        "vdd vdd 0 {vdd}", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
         "* Drive EN, READY and the pin current",
         "ven en 0 pwl(0 0 0.2u 0 0.2001u 1.2)",
         "vready ready 0 " + ("pwl(0 0 2.1u 0 2.1001u 1.2)" if ready else "0"),
@@ -185,8 +185,8 @@ def wake_deck(title, pb_moves=True, po_moves=True, ready=True):
     """Wake with READY 1.905 us after EN, OUT 0.2 LSB above code 63, PB on a 50 ns and PO on a 100 ns
     time constant."""
     return deck("wake", title, [
-        ".param code=63",
-        "vdd vdd 0 1.2", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
+        ".param code=63 vdd=1.2",
+        "vdd vdd 0 {vdd}", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
         "* Drive EN, READY, OUT and the pin current",
         "ven en 0 pwl(0 0 0.2u 0 0.2001u 1.2)",
         "vready ready 0 " + ("pwl(0 0 2.105u 0 2.1051u 1.2)" if ready else "0"),

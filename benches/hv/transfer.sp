@@ -1,0 +1,14 @@
+* divtap_hv transfer: absolute error over all 64 codes
+
+.include $ROOT/netlist/divtap_hv.sp
+.include $ROOT/benches/hv/include/supplies.sp
+.include $ROOT/benches/hv/include/references.sp
+.include $ROOT/benches/include/code.sp
+.include $ROOT/benches/include/control.sp
+.param code=0
+
+xdut vdd vddh 0 vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap_hv
+cload out 0 2p
+
+.include $ROOT/benches/measure/transfer.sp
+.end
