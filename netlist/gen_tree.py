@@ -93,6 +93,7 @@ LV = {
     "sizes": SIZES,
     "notes": SIZE_NOTES,
     "wires": None,
+    "wire_notes": [],
     "file": "divtap_tree.sp",
 }
 
@@ -103,6 +104,7 @@ HV = {
     "sizes": HV_SIZES,
     "notes": HV_SIZE_NOTES,
     "wires": HV_WIRES,
+    "wire_notes": HV_WIRE_NOTES,
     "file": "divtap_hv_tree.sp",
 }
 
@@ -151,7 +153,7 @@ def level_lines(tree, level):
 
 
 def wire_lines(tree):
-    lines = list(HV_WIRE_NOTES)
+    lines = list(tree["wire_notes"])
     for bit, (on_b, on_bn) in sorted(tree["wires"].items()):
         lines.append(f"CWIRE_B{bit} B{bit} VSS {on_b}")
         lines.append(f"CWIRE_BN{bit} BN{bit} VSS {on_bn}")

@@ -1,7 +1,6 @@
 * divtap_hv supply loss measurement
 
 * Take the loss schedule from the bench
-.csparam loss_end={loss_start+loss_ramp}
 .csparam loss_check={loss_start+loss_ramp+2u}
 .csparam awake_check={loss_start-10n}
 .csparam logic_half={vdd/2}
@@ -42,8 +41,7 @@ if vdd_left > 0.05
 end
 let loss_current_na = abs(vddh_current) * 1e9
 let loss_out_mv = abs(out_left) * 1e3
-let out_awake_v = out_awake
-echo "out_awake_v = $&out_awake_v"
+echo "out_awake_v = $&out_awake"
 echo "loss_current_na = $&loss_current_na"
 echo "loss_out_mv = $&loss_out_mv"
 .endc
