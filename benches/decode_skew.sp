@@ -19,9 +19,9 @@ rcode3 code3_src code3 200
 rcode4 code4_src code4 200
 rcode5 code5_src code5 200
 
-* Place the decode
+* Place the decode, awake with the clamp released
 xdecode code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
-+ vdd 0 divtap_decode
++ 0 vdd 0 divtap_decode
 
 * Load B and BN with the tree, its taps fed from the references through the string
 xstring vrefh vrefl vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17

@@ -1,7 +1,7 @@
 * divtap code-bit decode
 
 .subckt divtap_decode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5
-+ BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS
++ BN0 BN1 BN2 BN3 BN4 BN5 CLAMP VDD VSS
 
 * Every NMOS has L 0.13 um, where the halo threshold leaks least. The first
 * B inverter has PMOS L 0.25 um, which leaks about a quarter as much at ff,
@@ -31,6 +31,16 @@ XCQ3 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ4 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ5 VDDQ VSS cap_cmim w=40.8u l=40.8u
 XCQ6 VDDQ VSS cap_cmim w=40.8u l=40.8u
+
+* Filter bypass
+* VDDQ is tied to VDD whenever CLAMP is high, in power-down and through the wake's clamp phase.
+* Through the filter alone VDDQ takes several us to charge after power-up, and below about 0.9 V
+* the pass gates cannot pass the top taps. 1u/0.13u charges the 15 pF in about 40 ns at ss and,
+* off at Vds near zero, adds under 0.1 uS across the filter at ff. The inverter sits on VDD, so
+* the bypass gate follows VDD when it is off; its long PMOS leaks 0.3 nA in power-down at ff.
+XQBN CLAMPB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQBP CLAMPB CLAMP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XQS VDDQ CLAMPB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Bit 0, 32 level-1 gates on each line
 XB0N1 BSTAGE0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -161,6 +161,34 @@ def test_wake_bad_input_fails(name, tmp_path):
     assert_refused(*simulate(name, tmp_path), WAKE_FIGURES)
 
 
+# Power-up wake
+
+POWER_UP_FIGURES = ("ready_us", "ready_error_lsb")
+
+
+@pytest.mark.parametrize("name, error", [("power_up_known.sp", 0.3), ("power_up_rail.sp", (1.2 - 0.3) / LSB - 63)])
+def test_power_up_known(name, error, tmp_path):
+    # READY rises 1.905 us after the release, and OUT is read at that edge, not at the rail before it
+    code, printed = simulate(name, tmp_path)
+    assert code == 0
+    assert figure(printed, "ready_us") == pytest.approx(1.905, abs=0.001)
+    assert figure(printed, "ready_error_lsb") == pytest.approx(error, abs=0.002)
+
+
+def test_power_up_takes_the_rise_after_the_release(tmp_path):
+    # A pulse on READY during the ramp is not the wake's edge
+    code, printed = simulate("power_up_ready_glitch.sp", tmp_path)
+    assert code == 0
+    assert figure(printed, "ready_us") == pytest.approx(1.905, abs=0.001)
+    assert figure(printed, "ready_error_lsb") == pytest.approx(0.2, abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["power_up_no_ready.sp", "power_up_early_ready.sp", "power_up_no_release.sp",
+                                  "power_up_missing_out.sp"])
+def test_power_up_bad_input_fails(name, tmp_path):
+    assert_refused(*simulate(name, tmp_path), POWER_UP_FIGURES)
+
+
 # Transfer
 
 TRANSFER_FIGURES = ("abs_error_lsb", "err_code0_lsb", "err_code63_lsb", "dnl_max_lsb")

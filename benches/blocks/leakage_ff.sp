@@ -19,6 +19,9 @@ VREFL refl_src 0 {vrefl}
 RREFL refl_src refl 100
 VPU pu 0 {pu}
 
+* Clamp the decode's filter bypass whenever the foot switch is off
+VCLAMP clamp 0 {vdd-pu}
+
 * Static code through 200 ohm
 VCODE0 code0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
 VCODE1 code1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -35,11 +38,11 @@ RCODE5 code5_src code5 200
 
 * Decode driving the tree
 XDEC code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4
-+ bn5 vdd 0 divtap_decode
++ bn5 clamp vdd 0 divtap_decode
 
 * Decode alone, outputs open, for its own leakage
 XDECBARE code0 code1 code2 code3 code4 code5 open_b0 open_b1 open_b2 open_b3
-+ open_b4 open_b5 open_bn0 open_bn1 open_bn2 open_bn3 open_bn4 open_bn5 vdd_bare 0
++ open_b4 open_b5 open_bn0 open_bn1 open_bn2 open_bn3 open_bn4 open_bn5 clamp vdd_bare 0
 + divtap_decode
 
 XSTRING refh refl pu 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16

@@ -10,7 +10,7 @@ xtree SEL
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
 + B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 0 divtap_tree
 * Feed the decode from its own pin, so a bench sees its current apart
-xdecode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDDDEC 0 divtap_decode
+xdecode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 CLAMP VDDDEC 0 divtap_decode
 * Leave FBI and FBO apart for the loop probe
 xcore SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU VDDCORE 0 divtap_core
 .ends leaf_chain

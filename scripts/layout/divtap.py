@@ -212,7 +212,7 @@ for net, (number, x, y) in core_ports.items():
     if y < core.top - 2.0:
         raise RuntimeError(f"core port {net} lies at y = {y:.2f}, not at the core's top edge")
     for column, other in ((sel_column, "SEL"), (vdd_column, "VDD"), (decode_ports["VDD"][1], "VDD"),
-                          (decode_ports["VSS"][1], "VSS"), (pu_column, "PU")):
+                          (decode_ports["VSS"][1], "VSS"), (decode_ports["CLAMP"][1], "CLAMP"), (pu_column, "PU")):
         if abs(x - column) < 1.0 and tracks[track] > tracks[other] - 0.5 and track != other:
             raise RuntimeError(f"core port {net} at x = {x:.2f} meets the {other} column into the channel")
     if NUMBERS.get(number) == "Metal3":
@@ -225,8 +225,8 @@ for net, (number, x, y) in core_ports.items():
     via("Metal4", x, tracks[track])
     spans[track].append(x)
 
-# Decode supplies down to their tracks
-for net in ("VDD", "VSS"):
+# Decode supplies and CLAMP down to their tracks
+for net in ("VDD", "VSS", "CLAMP"):
     _, x, y = decode_ports[net]
     vline("Metal4", x, tracks[net] - WIRE / 2, decode.bottom + 0.5, 0.3)
     via("Metal4", x, tracks[net])

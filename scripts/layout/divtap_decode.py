@@ -42,6 +42,13 @@ CAP_ROWS = (4, 2)    # capacitors in each row, bottom up
 JOINT = 4.0          # TopMetal1 bars joining the top plates
 ISLAND_GAP = 1.0     # from the bottom plate to the VDDQ landing on Metal5
 
+# Filter bypass
+BYPASS_GAP = 2.0     # from the resistors' pads to the bypass's tie ring
+BYPASS = 1.0         # bypass PMOS width
+CLAMP_N = 0.3        # clamp inverter NMOS width
+CLAMP_P = (0.3, 0.5)  # clamp inverter PMOS width and length
+VDD_LEAD = 1.0       # from the resistors' pads to the VDD lead
+
 
 def layer(name):
     return layout.layer(*LAYERS[name])
@@ -269,7 +276,7 @@ def inverter_row():
 
 # VDDQ resistors
 # Six rows at one pitch and one orientation, joined head to tail, so that VDD and VDDQ both
-# leave at the right end. Returns the right pads' centres of the first and last rows.
+# leave at the right end. Returns the right pads of the first and last rows.
 def resistors(left, base):
     cell = pcell("rppd", w=um(RES_W), l=um(RES_L), b=0)
     turn = pya.DTrans(pya.DTrans.R90)
@@ -285,7 +292,43 @@ def resistors(left, base):
         end = 0 if index % 2 == 0 else 1
         lower, upper = rows[index][end], rows[index + 1][end]
         box("Metal1", lower.left, lower.bottom, lower.right, upper.top)
-    return rows[0][1].center(), rows[5][1].center()
+    return rows[0][1], rows[5][1]
+
+
+# Filter bypass
+# The clamp inverter and the bypass PMOS sit right of the resistors' VDD end, the NMOS in a tie ring
+# of its own and both PMOS in a well at VDD. Returns the CLAMP gate contact and the ring.
+def bypass(vdd_pad, vddq):
+    left = vdd_pad.right + BYPASS_GAP
+    n_y = RING_BOTTOM + RING + MARGIN + 0.18 + BAR
+    p_y = n_y + CLAMP_N + ROW_SPACE
+    stage = inverter(left + MARGIN + RING + 0.55, n_y, p_y, CLAMP_N, CLAMP_P[0], CLAMP_P[1], True)
+    switch_x = stage["p_outline"].right + DEVICE_GAP
+    gate, drain, source, outline = mos("pmos", BYPASS, 0.13, switch_x, p_y)
+    ring = tie_ring(stage["n_outline"])
+    strip, _ = well(stage["p_outline"] + outline)
+
+    # Sources to the well strip and the ring
+    for source_strip in (stage["p_source"], source):
+        box("Metal1", source_strip.left, source_strip.bottom, source_strip.right, strip.center().y)
+    source_strip = stage["n_source"]
+    box("Metal1", source_strip.left, ring.bottom + RING / 2, source_strip.right, source_strip.top)
+
+    # Inverter output to the bypass gate
+    x, y = stage["p_drain"]
+    line(x, y, gate[0], y)
+    line(gate[0], gate[1], gate[0], y)
+
+    # Bypass drain up to the VDDQ line on Metal4
+    line(drain[0], drain[1], drain[0], vddq.y)
+    riser(drain[0], vddq.y)
+
+    # Well strip to the resistors' VDD pad on Metal1, left of the ring
+    lead = vdd_pad.right + VDD_LEAD
+    box("Metal1", lead - 0.15, vdd_pad.bottom, lead + 0.15, strip.top)
+    box("Metal1", lead - 0.15, strip.bottom, strip.left, strip.top)
+    box("Metal1", vdd_pad.right - 0.1, vdd_pad.bottom, lead + 0.15, vdd_pad.top)
+    return stage["n_gate"], ring
 
 
 # VDDQ capacitors
@@ -328,6 +371,12 @@ def stack(x, y, upper):
         box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+# Metal2 up to Metal4, with Metal3 padded to its least area
+def riser(x, y):
+    via("Metal2", "Metal4", x, y)
+    box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def pin_stub(net, x, y):
     box("Metal4", x - STUB / 2, 0.0, x + STUB / 2, y + 0.2)
     top.shapes(layer("Metal4.pin")).insert(pya.DBox(x - STUB / 2, 0.0, x + STUB / 2, PIN))
@@ -338,13 +387,21 @@ def build():
     print("divtap_decode: placing the inverter row")
     ring, strip, right = inverter_row()
     print("divtap_decode: placing the VDDQ filter")
-    vdd, vddq = resistors(right + RES_GAP, RES_BASE)
+    vdd_pad, vddq_pad = resistors(right + RES_GAP, RES_BASE)
+    vdd, vddq = vdd_pad.center(), vddq_pad.center()
     plate, plate_right = capacitors(*CAP_BASE)
+    print("divtap_decode: placing the filter bypass")
+    clamp, bypass_ring = bypass(vdd_pad, vddq)
 
     # Tie the ring to the bottom plate and lead VSS down to the bottom edge
     vss_x, vss_y = ring.right - RING / 2, ring.bottom + RING / 2
     stack(vss_x, vss_y, "Metal5")
     pin_stub("VSS", vss_x, vss_y)
+    stack(bypass_ring.right - RING / 2, bypass_ring.top - RING / 2, "Metal5")
+
+    # Lead CLAMP down from the clamp inverter's gate
+    riser(*clamp)
+    pin_stub("CLAMP", *clamp)
 
     # Lead VDD down from the first resistor
     stack(vdd.x, vdd.y, "Metal4")

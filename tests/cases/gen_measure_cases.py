@@ -200,6 +200,27 @@ def wake_deck(title, pb_moves=True, po_moves=True, ready=True):
         "rpo podrive po 100k", "cpo po 0 1p"])
 
 
+def power_up_deck(title, out_ready, ready="normal", release=True, out=True):
+    """VDD ramped to 1.2 V in 100 ns, RST_N released at 1.1 us and READY 1.905 us later, OUT at the
+    rail until 2.9 us and at out_ready from 2.95 us."""
+    readies = {
+        "normal": "pwl(0 0 3.005u 0 3.0051u 1.2)",
+        "never": "0",
+        "early": "pwl(0 0 50n 0 50.1n 1.2)",
+        "glitch": "pwl(0 0 50n 0 50.1n 1.2 80n 1.2 80.1n 0 3.005u 0 3.0051u 1.2)",
+    }
+    node = "out" if out else "other"
+    return deck("power_up", title, [
+        ".param code=63 release=1.1u vdd=1.2",
+        "vdd vdd 0 pwl(0 0 100n 1.2)", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
+        "* Drive RST_N and READY",
+        "vrstn rst_n 0 " + ("pwl(0 0 1.1u 0 1.1001u 1.2)" if release else "0"),
+        f"vready ready 0 {readies[ready]}", "",
+        "* Hold OUT at the rail, then bring it to its level before READY",
+        f"vout {node} 0 pwl(0 0 100n 1.2 2.9u 1.2 2.95u {out_ready:.9g})",
+        f"rout {node} 0 1k"])
+
+
 def glitch_deck(title, vddq=True):
     """VDDQ at 1.2 V dips 30 mV 50 ns after a code change at 1 us and recovers by 1.5 us; a 50 mV dip
     at 2.5 us lies outside the microsecond after the change. The held run's source sits on VDDQ."""
@@ -265,6 +286,14 @@ def cases():
         "wake_no_ready.sp": wake_deck("READY never rises", ready=False),
         "wake_flat_pb.sp": wake_deck("PB never moves", pb_moves=False),
         "wake_flat_po.sp": wake_deck("PO never moves", po_moves=False),
+        "power_up_known.sp": power_up_deck("OUT 0.3 LSB above code 63 at READY", ideal(63) + 0.3 * LSB),
+        "power_up_rail.sp": power_up_deck("OUT still at the rail at READY", 1.2),
+        "power_up_ready_glitch.sp": power_up_deck("READY pulses during the ramp, then rises after the release",
+                                                  ideal(63) - 0.2 * LSB, ready="glitch"),
+        "power_up_no_ready.sp": power_up_deck("READY never rises", ideal(63), ready="never"),
+        "power_up_early_ready.sp": power_up_deck("READY high from the ramp on", ideal(63), ready="early"),
+        "power_up_no_release.sp": power_up_deck("RST_N is never released", ideal(63), release=False),
+        "power_up_missing_out.sp": power_up_deck("no node named out", ideal(63), out=False),
         "noise_resistor.sp": noise_deck("thermal noise of 10 and 40 kohm with 1 pF"),
         "noise_missing_out.sp": noise_deck("no node named out", out=False),
     }
