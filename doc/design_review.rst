@@ -400,6 +400,12 @@ tree and decode were drawn and simulated extracted as well.
        VSS are two pairs of 3 um stripes on TopMetal2 across the macro, with
        TopMetal1 free under the upper pair outside the decode's cap plates.
      - the top's configuration (LEF check); build/lef/divtap.lef
+   * - R40
+     - A wake 1 us after a 100 ns power-up ramp raised READY with OUT at the
+       rail, since VDDQ was still charging.
+     - major
+     - VDDQ is tied to VDD while CLAMP is high.
+     - power_up (project rows power_up_wake, macro_power_up_wake)
    * - C1
      - Rows that the specification sets on the extracted core (PSRR at 100 kHz,
        phase margin) were judged on schematics, so layout capacitance or an LVS

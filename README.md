@@ -4,7 +4,7 @@ divtap is a 6-bit buffered resistor-string DAC hard macro for IHP SG13G2. It set
 
     OUT(k) = 2 VREFL + k (VREFH - VREFL) / 32,   k = CODE[5:0]
 
-The PMOS current sources take their gates from two bias lines, each tied to VDD by a cap_cmim and fed from its own diode through a few hundred kilohms to a megohm of rhigh that carries no DC current. PO, from the pin diode POD, drives only the amplifier's output source, at half the current density of the tail, so that the source keeps its headroom at code 63 and a step at OUT does not disturb the tail. PB, from the diode PA, drives the tail and the cascode bias. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier, and the filters keep the IBIAS pin's capacitance off the lines. In power-down PMOS switches in series with the output source and the tail cut their leakage. The code-bit inverters run from VDDQ, a low-pass of VDD, so that VDD ripple stays off the pass-gate drive. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
+The PMOS current sources take their gates from two bias lines, each tied to VDD by a cap_cmim and fed from its own diode through a few hundred kilohms to a megohm of rhigh that carries no DC current. PO, from the pin diode POD, drives only the amplifier's output source, at half the current density of the tail, so that the source keeps its headroom at code 63 and a step at OUT does not disturb the tail. PB, from the diode PA, drives the tail and the cascode bias. VDD ripple moves each PMOS gate with its source, so the current sources inject almost no ripple into the amplifier, and the filters keep the IBIAS pin's capacitance off the lines. In power-down PMOS switches in series with the output source and the tail cut their leakage. The code-bit inverters run from VDDQ, a low-pass of VDD, so that VDD ripple stays off the pass-gate drive. While the clamp holds OUT, a PMOS ties VDDQ to VDD, so that the first wake after power-up finds the pass-gate drive charged. A small sequencer wakes the macro in a fixed number of clock cycles and raises READY once OUT has settled. In power-down the string, bias and amplifier draw no current and a clamp holds OUT at ground.
 
 ```
  VREFH ── divtap_string (64 rppd, foot switch) ── VREFL           IBIAS (5 uA drawn out)

@@ -6,7 +6,7 @@ divtap is a 6-bit buffered resistor-string DAC for IHP SG13G2 on sg13_lv devices
 
 so with VREFL = 0.15 V and VREFH = 0.45 V, code 0 gives 0.300 V and code 63 gives 0.890625 V.
 
-A string of 64 rppd units between VREFL and VREFH gives the taps, a binary tree of NMOS pass gates selects one, and a two-stage Miller amplifier with a gain of 2 drives OUT. Every PMOS current source takes its gate from the bias line PB, which is tied to VDD by a cap_cmim and fed from the IBIAS pin's diode through a filter that carries no DC current, so VDD ripple moves each gate with its source. The code-bit inverters run from VDDQ, a low-pass of VDD inside the decode. A small sequencer wakes the macro in a fixed number of clock cycles.
+A string of 64 rppd units between VREFL and VREFH gives the taps, a binary tree of NMOS pass gates selects one, and a two-stage Miller amplifier with a gain of 2 drives OUT. Every PMOS current source takes its gate from the bias line PB, which is tied to VDD by a cap_cmim and fed from the IBIAS pin's diode through a filter that carries no DC current, so VDD ripple moves each gate with its source. The code-bit inverters run from VDDQ, a low-pass of VDD inside the decode, which a PMOS ties to VDD while the clamp holds OUT. A small sequencer wakes the macro in a fixed number of clock cycles.
 
 Each figure below is marked with its source:
 
@@ -130,7 +130,7 @@ The whole chain's worst point at ss is its second check, a code step read at a f
 
 ![Wake at code 63](plots/wake.png)
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens and the clamp holds OUT at VSS. Hold RST_N or EN low at power-up, so that the sequencer starts from a known state.
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens, the clamp holds OUT at VSS and the decode's VDDQ is tied to VDD. Hold RST_N or EN low while VDD comes up, so that the sequencer starts from a known state. No further wait is needed. VDDQ stays tied to VDD until the clamp releases, so the pass-gate drive is fully charged then, even when RST_N is released as soon as VDD is up.
 
 ### Sequencer
 
@@ -208,7 +208,7 @@ Each leaf is drawn by its own script under `scripts/layout/` from the kit's PCel
 |---|---|---|
 | divtap_string | 218.25 by 16.42 | 68 rppd units in one row at a 3 um pitch and one orientation, two dummies at each end, joined head to tail at alternating ends; each tap leaves on its own Metal2 line at the unit pitch; the foot switch in its own part of the tie ring at the VREFL end |
 | divtap_tree | 195.0 by 37.0 | level 1 at the tap pitch under the string, each higher level in its own row below, a VSS line between the B and BN lines of each level, SEL leaving the root under a VSS line |
-| divtap_decode | 173.44 by 85.20 | one strip: the 18 inverters in one NMOS row in a tie ring under one PMOS row in a VDDQ well, the six VDDQ resistors stacked beside them at one pitch, and the six capacitors in two rows on one VSS Metal5 plate over the inverters and the tree |
+| divtap_decode | 173.44 by 85.20 | one strip: the 18 inverters in one NMOS row in a tie ring under one PMOS row in a VDDQ well, the six VDDQ resistors stacked beside them at one pitch, the VDDQ bypass and its inverter right of the resistors in a well at VDD, and the six capacitors in two rows on one VSS Metal5 plate over the inverters and the tree |
 | divtap_core | 205.74 by 170.39 | see below |
 
 The string lies on the tree, so that every tap line runs straight down to its level-1 pass gate and all 64 tap wires have the same length. The decode lies under the tree, and every B and BN line rises through a riser column at the tree's left edge, with the routes of each pair of equal length; a VSS plate on Metal5 covers the tree. The core lies at the bottom under a channel of Metal5 tracks, into which its port trunks rise.
@@ -258,6 +258,7 @@ Each bench is a plain ngspice deck under `benches/`, and its measurement is in `
 | settling | code 0 to 63 at 1 us, every bit at once; the time after which OUT stays within 0.5 LSB of its value 3 us after the step, and the 20 to 80% slope |
 | glitch | code 31 to 32 at 1 us and back at 3 us; the area of OUT outside the band between its old and new levels over 1.5 us after each edge, the peak overshoot past the new level at each edge, and VDDQ's droop over the microsecond after the first change |
 | wake | the sequencer in Icarus, EN rising at code 63; EN to READY, OUT's error when READY rises, the time at which PB comes within 10 mV of its final value, and the IBIAS pin current once awake |
+| power_up | the sequencer in the run; VDD ramped from 0 V in 100 ns with the code bits, EN and CLK rising with it, RST_N low until 1 us after VDD is up, code 63; OUT's error when READY first rises after the release |
 | chain | the sequencer in the run; wake at code 63, steps to codes 0, 32 and 21, power-down at 5.6 us; the worst error at check points 10 ns before each change (OUT at 0 V in power-down), EN to READY and the pin current |
 | supply | the chain from its leaves with the decode and the core on separate VDD sources, code 63, powered down at 3 us; active current and power-down current of each group, with the reference currents counted at both pins (the string current counts twice) |
 | noise | .noise on the static chain at codes 32 and 63, with the sequencer left out, since ngspice has no periodic noise analysis; an estimate |
