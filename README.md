@@ -19,14 +19,14 @@ The divtap datasheet is the user guide: ports, operating conditions, the figures
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-25 (the CI run, 807 s on 8 cores). The string, tree, decode and core are each drawn and simulated as Magic's extraction of their layout, with wiring capacitance, joined by the analog top's schematic. The whole macro, extracted flat from the top's GDS with the wires between the leaves, gives the same absolute error (0.159 LSB at ff, `signoff/divtap_top.toml`). The model row comes from the model bench at each corner, which runs the Verilog-A model and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
+Every figure below comes from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-26 (the CI run, 1398 s on 8 cores with the 3.3 V variant). The string, tree, decode and core are each drawn and simulated as Magic's extraction of their layout, with wiring capacitance, joined by the analog top's schematic. The whole macro, extracted flat from the top's GDS with the wires between the leaves, gives the same absolute error (0.159 LSB at ff, `signoff/divtap_top.toml`). The model row comes from the model bench at each corner, which runs the Verilog-A model and the transistors on the same transfer bench. The sequencer rows come from their own benches, which have no corner. The worst of the three corners is given.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | Whole chain with the sequencer, worst error at the check points (typical) | at most 0.5 LSB | 0.207 LSB | tt | met |
 | Whole chain with the sequencer, every corner | at most 0.5 LSB | 0.402 LSB | ss | met |
 | Absolute error over all 64 codes | at most 0.4 LSB | 0.159 LSB | ff | met, also on the whole macro extracted |
-| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 2.12 mV | tt | met |
+| Buffer input offset, mean and 3 sigma of 30 samples | within 2.8 mV | 1.57 mV | tt | met |
 | PSRR at 100 kHz, code 32 | at least 40 dB | 48.4 dB | ss | met |
 | PSRR at 20 MHz, code 32 (stretch) | at least 20 dB | 23.0 dB | ss | met |
 | Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.006 dB | tt | met |
@@ -34,9 +34,9 @@ Every figure below comes from the `signoff run` of each configuration in `.ci/ru
 | Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.85 us | ss | met |
 | Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed |
 | EN to READY | at most 2 us | 1.905 us | all | met |
-| OUT at code 63 when READY rises | at most 0.5 LSB | 0.140 LSB | ff | met |
+| OUT at code 63 when READY rises | at most 0.5 LSB | 0.141 LSB | ff | met |
 | Active current from VDD and the references | at most 120 uA | 80.6 uA | tt | met |
-| Power-down current, sequencer excluded | at most 200 nA | 157.9 nA | ff | met |
+| Power-down current, sequencer excluded | at most 200 nA | 164.0 nA | ff | met |
 | Model against the transistors, worst code | within 0.25 LSB | 0.0041 LSB | ff | met, model against the extracted leaves |
 | Sequencer testbench around the model | 0 failures | 0 failures | tt | met, model (typical card) and Icarus |
 | Sequencer reset test in Icarus | 0 unknown outputs | 0 | tt | met, Icarus |
@@ -59,8 +59,9 @@ The configuration adds rows of the project's own from the design review, all met
 | Overshoot of a 1 LSB code step, VDDQ held | at most 0.4% | 0.085% | ff |
 | Systematic input offset | within 0.3 mV | 0.018 mV | ss |
 | Absolute error with margin | at most 0.3 LSB | 0.159 LSB | ff |
-| Offset, 30 samples, with margin | within 2.3 mV | 2.16 mV | ss |
-| Decode power-down current | at most 80 nA | 46.1 nA | ff |
+| Offset, 30 samples, with margin | within 2.3 mV | 1.62 mV | ss |
+| Decode power-down current | at most 80 nA | 51.8 nA | ff |
+| OUT at code 63 when READY first rises after VDD is ramped from 0 V in 100 ns and RST_N released 1 us later | at most 0.5 LSB | 0.141 LSB | ff |
 | Output noise, 100 Hz to 100 MHz, code 32 (estimate from .noise) | at most 940 uV | 185 uV | ff |
 
 Two more project rows hold the model itself, from the same model bench runs. The model's own absolute error is at most 0.158 LSB (ff) against 0.3 LSB, and its code 0 to 63 settling time is within 0.022 us of the transistors' (ss) against a limit of 0.1 us.
@@ -77,6 +78,7 @@ Each leaf has a configuration of its own (kind analog) that passes the kit's DRC
 | `signoff/divtap_core.toml` | phase margin of the core alone, SEL through an rppd stand-in for the tree | at least 55 deg | 71.8 deg | ff |
 | `signoff/divtap_core.toml` | area of the drawn core | at most 40,000 um2 | 35,056 um2 | |
 | `signoff/divtap_top.toml` | absolute error over all 64 codes, whole macro extracted | at most 0.4 LSB | 0.159 LSB | ff |
+| `signoff/divtap_top.toml` | OUT at code 63 when READY first rises after a 100 ns power-up ramp, whole macro extracted | at most 0.5 LSB | 0.141 LSB | ff |
 | `signoff/divtap_top.toml` | area of the assembled macro | at most 70,000 um2 | 61,546 um2 | |
 
 The macro measures 230.00 by 267.59 um (0.062 mm2) with its origin at the lower-left corner, and the core 205.74 by 170.39 um (35,056 um2); both are rows of their configurations. `make layout` builds the GDS and `make lef` the LEF abstract, in which every pin has its direction and use and VDD and VSS run as two pairs of 3 um stripes on TopMetal2 across the macro for the flow's power grid; neither file is committed. The project's rule script finds no LU.b or wide-metal violation on any leaf or on the top (`make rules`).

@@ -18,7 +18,7 @@ Each figure below is marked with its source:
 | L | the sequencer in Icarus |
 | R | the sequencer routed through the kit's OpenROAD flow |
 
-Unless a section names another run, the figures come from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-25 (the CI run).
+Unless a section names another run, the figures come from the `signoff run` of each configuration in `.ci/run` on a clean clone on 2026-12-26 (the CI run).
 
 ## Ports
 
@@ -63,8 +63,8 @@ Nominal devices unless the condition says otherwise.
 | Absolute error, worst of 64 codes | | M | 0.093 | 0.094 | 0.158 | | LSB |
 | Model less transistors, worst code | | M, E | 0.003 | 0.003 | 0.004 | 0.25 | LSB |
 | Input offset, nominal devices | code 32 | E | 0.001 | 0.018 | -0.012 | | mV |
-| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | E | 2.12 | 2.16 | 2.02 | 2.8 | mV |
-| PSRR at 100 kHz | code 32 | E | 49.3 | 48.4 | 48.7 | 40 | dB |
+| Input offset, mean and 3 sigma | 30 fixed-seed mismatch samples, code 32 | E | 1.57 | 1.62 | 1.48 | 2.8 | mV |
+| PSRR at 100 kHz | code 32 | E | 49.3 | 48.4 | 48.6 | 40 | dB |
 | PSRR at 100 kHz | code 63 | E | 52.9 | 46.6 | 53.1 | | dB |
 | PSRR at 1 MHz | code 32 | E | 37.5 | 34.9 | 36.5 | | dB |
 | PSRR at 20 MHz | code 32 | E | 23.4 | 23.0 | 23.4 | 20 (stretch) | dB |
@@ -77,19 +77,19 @@ Nominal devices unless the condition says otherwise.
 | Settling, code 0 to 63 | within 0.5 LSB | E | 0.774 | 0.853 | 0.694 | 1.0 | us |
 | Settling, code 0 to 63 | within 0.5 LSB | M | 0.780 | 0.875 | 0.699 | | us |
 | Slew, 20 to 80% | code 0 to 63 | E | 1.30 | 1.15 | 1.41 | | V/us |
-| Glitch area | codes 31 to 32 and back | E | 0.516 | 0.140 | 0.397 | 0.5 (stretch) | LSB ns |
+| Glitch area | codes 31 to 32 and back | E | 0.516 | 0.139 | 0.393 | 0.5 (stretch) | LSB ns |
 | Glitch area, loop term | VDDQ held | E | 0.009 | 0.009 | 0.177 | | LSB ns |
-| Glitch area, VDDQ droop term | normal run less held run | E | 0.507 | 0.130 | 0.309 | | LSB ns |
+| Glitch area, VDDQ droop term | normal run less held run | E | 0.507 | 0.130 | 0.304 | | LSB ns |
 | Overshoot past the new level, 1 LSB step | VDDQ held, worse edge | E | 0.0001 | 0.0008 | 0.085 | 0.4 | % |
-| VDDQ droop at the 31 to 32 change | | E | 30.8 | 23.7 | 39.5 | | mV |
+| VDDQ droop at the 31 to 32 change | | E | 30.7 | 23.7 | 39.5 | | mV |
 | Output noise density at 10 kHz | code 32 | E, .noise | 125 | 124 | 139 | | nV/rtHz |
 | Output noise, 100 Hz to 100 MHz | code 32 | E, .noise | 165 | 158 | 185 | | uV rms |
 | Active current | VDD and references, code 63 | E | 80.6 | 77.4 | 83.5 | 120 (tt) | uA |
-| Power-down current | VDD and references, sequencer excluded | E | 11.3 | 9.9 | 157.9 | 200 (ff) | nA |
+| Power-down current | VDD and references, sequencer excluded | E | 8.9 | 5.3 | 164.0 | 200 (ff) | nA |
 | PB settled within 10 mV after EN | | E | 160 | 293 | 191 | | ns |
 | PO settled within 10 mV after EN | | E | 125 | 224 | 82 | | ns |
 
-The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). Every E, M and W figure comes from the CI run of 2026-12-25 after the amplifier revision.
+The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The fixed seed draws each device's mismatch in netlist order, so a device added ahead of the core gives the core a new draw, and a 30-sample figure can move by about half a mV without any change to the core. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). Every E, M and W figure comes from the CI run of 2026-12-26, after the decode's VDDQ bypass was added.
 
 The loop is compensated for a code step without overshoot. A feed-forward cap of 1.2 pF across the divider's upper half and the Miller cap's nulling resistor hold the phase margin at 73 degrees or more at every code, and a 1 LSB step overshoots its new level by at most 0.085% of the step. The same cap slows the last approach of a large step, so the code 0 to 63 step takes 0.85 us at ss against 0.71 us before the revision.
 
@@ -99,7 +99,7 @@ The noise figures are estimates. ngspice has no periodic noise analysis, so the 
 
 VDD reaches OUT by two paths. The pass-gate drive couples VDD ripple through the conducting pass gates into the string, and the output current source turns PO's residual against VDD into a current at OUT. PO carries only the output source, filtered by four 100 um rhigh units and held to VDD by 7.8 pF, and its residual stays under -37.7 dB over the band. The PSRR at 20 MHz, code 63, at ss is set mostly by the output stage itself: with PO held ideal in a copy of the extracted netlist it rose by only 1 to 2 dB.
 
-The power-down current at ff is 46.1 nA in the decode, which stays powered and drives the tree's gates, 108.2 nA in the core and 3.6 nA from the references. Of the core's share, the output source leaks 21.0 nA through its power-down switch, the tail 1.2 nA and the cascode bias 0.7 nA; the rest is the two lines' diodes, sinks and switches and the logic (supply bench, schematic copies of the bias and amplifier held in power-down). The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
+The power-down current at ff is 51.8 nA in the decode, which stays powered from VDD through its bypass and drives the tree's gates, 108.2 nA in the core and 4.0 nA from the references. Of the core's share, the output source leaks 21.0 nA through its power-down switch, the tail 1.2 nA and the cascode bias 0.7 nA; the rest is the two lines' diodes, sinks and switches and the logic (supply bench, schematic copies of the bias and amplifier held in power-down). The reference currents are counted at both pins, so the string current of about 3 uA is counted twice in the active current.
 
 ### Curves
 
@@ -120,7 +120,9 @@ During the wake both bias filters are bypassed, so that PO follows its diode POD
 | Parameter | Source | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|---|
 | EN to READY | E | 1.905 | 1.905 | 1.905 | 2.0 | us |
-| OUT error at READY, code 63 | E | 0.087 | 0.079 | 0.140 | 0.5 | LSB |
+| OUT error at READY, code 63 | E | 0.087 | 0.080 | 0.141 | 0.5 | LSB |
+| OUT error at READY, first wake after VDD is ramped from 0 V in 100 ns, RST_N released 1 us later, code 63 | E | 0.087 | 0.080 | 0.141 | 0.5 | LSB |
+| Same, whole macro extracted | W | 0.087 | 0.079 | 0.141 | 0.5 | LSB |
 | PB settling after EN | E | 160 | 293 | 191 | | ns |
 | PO settling after EN | E | 125 | 224 | 82 | | ns |
 | IBIAS pin current once awake | E | 5.005 | 5.001 | 5.013 | | uA |
@@ -130,7 +132,7 @@ The whole chain's worst point at ss is its second check, a code step read at a f
 
 ![Wake at code 63](plots/wake.png)
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens, the clamp holds OUT at VSS and the decode's VDDQ is tied to VDD. Hold RST_N or EN low while VDD comes up, so that the sequencer starts from a known state. No further wait is needed. VDDQ stays tied to VDD until the clamp releases, so the pass-gate drive is fully charged then, even when RST_N is released as soon as VDD is up.
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens, the clamp holds OUT at VSS and the decode's VDDQ is tied to VDD. Hold RST_N or EN low while VDD comes up, so that the sequencer starts from a known state. No further wait is needed. VDDQ stays tied to VDD until the clamp releases, so the pass-gate drive is fully charged then, even when RST_N is released as soon as VDD is up (0.080 LSB at READY at ss with RST_N released at the end of the 100 ns ramp, `signoff sim signoff/divtap.toml power_up --corner ss_1p08V_0C --at release=100n`, outside CI).
 
 ### Sequencer
 
@@ -159,7 +161,7 @@ You load the compiled model with `pre_osdi build/model/divtap.osdi` (`make model
 
     ndut vdd vss vrefh vrefl ibias code0 code1 code2 code3 code4 code5 bias_en clamp out divtap_card
 
-The model bench fits each card at its corner (`make model-cards`, 2026-12-25, after the amplifier revision, with all four leaves extracted). In the CI run the model agrees with the transistors within 0.0041 LSB. It reads the 64 taps at SEL from the string, tree and decode, and the tree's path resistance at codes 0 and 63. It fits the buffer's gain error and offset as a least-squares line through five SEL levels on the core alone. It takes the slew rates from the 20 to 80% slope of a step between the end taps, and fits each time constant so that the model settles its edge within 0.5 LSB when the core does. Each edge drives SEL through the path resistance of the tap it ends on, since the input pair's kick returns through that path while the amplifier slews.
+The model bench fits each card at its corner (`make model-cards`, 2026-12-25, after the amplifier revision, with all four leaves extracted, before the decode's VDDQ bypass). In the CI run the model agrees with the transistors within 0.0041 LSB. It reads the 64 taps at SEL from the string, tree and decode, and the tree's path resistance at codes 0 and 63. It fits the buffer's gain error and offset as a least-squares line through five SEL levels on the core alone. It takes the slew rates from the 20 to 80% slope of a step between the end taps, and fits each time constant so that the model settles its edge within 0.5 LSB when the core does. Each edge drives SEL through the path resistance of the tap it ends on, since the input pair's kick returns through that path while the amplifier slews.
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
@@ -229,7 +231,7 @@ Over 300 fixed-seed mismatch samples (`make offset300 CORNER=...`, 2026-12-25, o
 
 ### Corner crossings
 
-The shortest benches also run at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, after the amplifier revision, with all four leaves extracted). The crossings at 1.08 V and 100 C at ss with worst-case passives and at ff are also rows of the CI run, through `at`.
+The shortest benches also run at the crossings of the ranges that the three sign-off corners do not cover, outside CI (`make crossings`, 2026-12-25, after the amplifier revision and before the decode's VDDQ bypass, with all four leaves extracted). The crossings at 1.08 V and 100 C at ss with worst-case passives and at ff are also rows of the CI run, through `at`.
 
 | Crossing | Absolute error (LSB) | Open-loop gain, worst code (dB) | Phase margin (deg) | Settling (us) | PSRR 100 kHz, code 32 / 63 (dB) | Worst PSRR in band (dB) | PB, PO residual (dB) | Error at READY (LSB) | PB, PO settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|
