@@ -35,9 +35,10 @@ XCQ6 VDDQ VSS cap_cmim w=40.8u l=40.8u
 * Filter bypass
 * VDDQ is tied to VDD whenever CLAMP is high, in power-down and through the wake's clamp phase.
 * Through the filter alone VDDQ takes several us to charge after power-up, and below about 0.9 V
-* the pass gates cannot pass the top taps. 1u/0.13u charges the 15 pF in about 40 ns at ss and,
-* off at Vds near zero, adds under 0.1 uS across the filter at ff. The inverter sits on VDD, so
-* the bypass gate follows VDD when it is off; its long PMOS leaks 0.3 nA in power-down at ff.
+* the pass gates cannot pass the top taps. 1u/0.13u charges the 15 pF with a time constant of
+* about 40 ns at ss and, off at Vds near zero, adds under 0.1 uS across the filter at ff. The
+* inverter sits on VDD, so the bypass gate follows VDD when it is off; its long PMOS leaks 0.3 nA
+* in power-down at ff.
 XQBN CLAMPB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQBP CLAMPB CLAMP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XQS VDDQ CLAMPB VDD VDD sg13_lv_pmos w=1u l=0.13u
