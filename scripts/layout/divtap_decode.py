@@ -28,6 +28,7 @@ LEFT = 3.0           # from the port edge to the first device
 PIN = 1.0            # length of each port's pin shape along its stub
 RING_BOTTOM = 0.6
 ROW_SPACE = 3.6      # from the top of the NMOS to the base of the PMOS: tie ring, then well edge
+N_ROW = RING_BOTTOM + RING + MARGIN + 0.18 + BAR  # NMOS base: tie ring, margin, then the gate bar
 
 # Filter
 RES_W = 1.0
@@ -220,7 +221,7 @@ def track_y(net):
 
 
 def inverter_row():
-    n_y = RING_BOTTOM + RING + MARGIN + 0.18 + BAR
+    n_y = N_ROW
     n_height = max(max(n_width, 0.3) for sizes in SIZES for n_width, _ in sizes)
     p_y = n_y + n_height + ROW_SPACE
 
@@ -300,7 +301,7 @@ def resistors(left, base):
 # of its own and both PMOS in a well at VDD. Returns the CLAMP gate contact and the ring.
 def bypass(vdd_pad, vddq):
     left = vdd_pad.right + BYPASS_GAP
-    n_y = RING_BOTTOM + RING + MARGIN + 0.18 + BAR
+    n_y = N_ROW
     p_y = n_y + CLAMP_N + ROW_SPACE
     stage = inverter(left + MARGIN + RING + 0.55, n_y, p_y, CLAMP_N, CLAMP_P[0], CLAMP_P[1], True)
     switch_x = stage["p_outline"].right + DEVICE_GAP
