@@ -132,7 +132,7 @@ The whole chain's worst point at ss is its second check, a code step read at a f
 
 ![Wake at code 63](plots/wake.png)
 
-EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens, the clamp holds OUT at VSS and the decode's VDDQ is tied to VDD. Hold RST_N or EN low while VDD comes up, so that the sequencer starts from a known state. No further wait is needed. VDDQ stays tied to VDD until the clamp releases, so the pass-gate drive is fully charged then, even when RST_N is released as soon as VDD is up (0.080 LSB at READY at ss with RST_N released at the end of the 100 ns ramp, `signoff sim signoff/divtap.toml power_up --corner ss_1p08V_0C --at release=100n`, outside CI).
+EN low or RST_N low clears the sequencer at once: bias_en falls, the clamp closes and READY falls. In power-down the IBIAS switch opens, POD and PA are pulled to VDD and PO and PB follow them through the closed bypasses, the switches in series with the output source and the tail open, the first-stage output is pulled to VSS, the string's foot switch opens, the clamp holds OUT at VSS and the decode's VDDQ is tied to VDD. Hold RST_N or EN low while VDD comes up, so that the sequencer starts from a known state. No further wait is needed. VDDQ stays tied to VDD until the clamp releases, so the pass-gate drive is fully charged then, even when RST_N is released as soon as VDD is up (0.080 LSB at READY at ss with RST_N released at the end of the 100 ns ramp, `signoff sim signoff/divtap.toml power_up --corner ss_1p08V_0C --at release=100n`, leaves extracted, outside CI).
 
 ### Sequencer
 

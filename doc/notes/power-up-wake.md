@@ -8,13 +8,13 @@ VDDQ, the code-bit inverters' supply, is VDD through 150 kohm of rppd with 15 pF
 
 ## Fix
 
-The decode takes CLAMP. An inverter on VDD drives a 1u/0.13u PMOS from VDD to VDDQ, which conducts while CLAMP is high, in power-down and through the wake's 32-clock clamp phase, and turns off when the clamp releases. With about 2.6 kohm on at ss it charges the 15 pF with a time constant of about 40 ns. Gating it by CLAMP rather than by PU keeps it on for at least 640 ns after the wake begins, so a release of RST_N at the very end of the ramp also works: with RST_N released as VDD reaches 1.08 V at ss, OUT was 0.080 LSB off at READY (`signoff sim signoff/divtap.toml power_up --corner ss_1p08V_0C --at release=100n`). With RST_N released 1 us after the ramp, the extracted leaves gave 0.087 LSB at tt (`signoff sim signoff/divtap.toml power_up`).
+The decode takes CLAMP. An inverter on VDD drives a 1u/0.13u PMOS from VDD to VDDQ, which conducts while CLAMP is high, in power-down and through the wake's 32-clock clamp phase, and turns off when the clamp releases. With about 2.6 kohm on at ss it charges the 15 pF with a time constant of about 40 ns. Gating it by CLAMP rather than by PU keeps it on for at least 640 ns after the wake begins, so a release of RST_N at the very end of the ramp also works: with RST_N released as VDD reaches 1.08 V at ss, OUT was 0.080 LSB off at READY (`signoff sim signoff/divtap.toml power_up --corner ss_1p08V_0C --at release=100n`, leaves extracted). With RST_N released 1 us after the ramp, the extracted leaves gave 0.087 LSB at tt (`signoff sim signoff/divtap.toml power_up`), and the CI run of 2026-12-26 gives 0.087, 0.080 and 0.141 LSB at tt, ss and ff.
 
 Once the clamp is released the bypass is off with its gate at VDD and almost no voltage across it. At ff it adds under 0.1 uS across the filter's 7 uS (a 2u/0.13u device measured 0.17 uS at ff, 100 C, 10 mV across it), and its channel charge at turn-off, about 1 fC, is under 0.1 mV on 15 pF.
 
 ## Power-down current
 
-With the bypass on, the decode's power-down current settles at once, at 51.8 nA at ff (supply bench). Before, the bench read 46.1 nA 2 to 3 us after power-down, while VDDQ was still settling through its filter. Written out over time, the same bench on the previous circuit gave a decode current of 43.2 nA at 3.2 us, rising to 46.4 nA at 6 us. The clamp inverter's PMOS (0.3u/0.5u) adds 0.3 nA.
+With the bypass on, the decode's power-down current settles at once, at 51.8 nA at ff (supply bench, leaves extracted, CI run of 2026-12-26). Before, the bench read 46.1 nA 2 to 3 us after power-down, while VDDQ was still settling through its filter. Written out over time, the same bench on the previous circuit (leaves extracted, `signoff sim signoff/divtap.toml supply --corner ff_1p32V_100C` with the decode's supply current saved) gave a decode current of 43.2 nA at 3.2 us, rising to 46.4 nA at 6 us. The clamp inverter's PMOS (0.3u/0.5u) adds 0.3 nA.
 
 ## Side effects on other figures
 
