@@ -32,7 +32,7 @@ Every figure below comes from the `signoff run` of each configuration in `.ci/ru
 | Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.006 dB | tt | met |
 | Phase margin into 2 pF, codes 0, 32, 40 and 63 | at least 55 deg | 73.2 deg (code 40) | ff | met |
 | Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.85 us | ss | met |
-| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed |
+| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed; on the whole macro extracted, missed at ff too (1.320 LSB ns) |
 | EN to READY | at most 2 us | 1.905 us | all | met |
 | OUT at code 63 when READY rises | at most 0.5 LSB | 0.141 LSB | ff | met |
 | Active current from VDD and the references | at most 120 uA | 80.6 uA | tt | met |
@@ -85,7 +85,7 @@ The macro measures 230.00 by 267.59 um (0.062 mm2) with its origin at the lower-
 
 The sequencer's routing and slack rows come from `scripts/flow/seq_flow.py`. The script takes divtap_seq through the kit's stock OpenROAD flow and times the routed block with its OpenRCX parasitics, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C). The worst slack counts setup, hold, recovery and removal, and is 0.376 ns at the slow corner and 0.129 ns at the fast one.
 
-The glitch row is a stretch row. The bench reruns each step with the decode's supply VDDQ held by an ideal source and prints the loop's term and the droop's term apart. The revised loop overshoots a 1 LSB step by at most 0.085% (ff), so its term is at most 0.18 LSB ns; what is left is the VDDQ droop at the major carry, 0.51 LSB ns at tt, where the whole area reads 0.516 LSB ns against 0.5.
+The glitch row is a stretch row. The bench reruns each step with the decode's supply VDDQ held by an ideal source and prints the loop's term and the droop's term apart. The revised loop overshoots a 1 LSB step by at most 0.085% (ff), so its term is at most 0.18 LSB ns; what is left is the VDDQ droop at the major carry, 0.51 LSB ns at tt, where the whole area reads 0.516 LSB ns against 0.5. These figures are from the leaves extracted and joined by the top's schematic. The whole macro's figures, larger with the wires between the leaves, come from a run outside CI and are in the datasheet's Electrical characteristics.
 
 ## The 3.3 V variant divtap_hv
 

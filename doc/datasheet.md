@@ -43,12 +43,15 @@ Unless a section names another run, the figures come from the `signoff run` of e
 | Temperature | 0 | 25 | 100 | C |
 | VREFL | | 0.15 | | V |
 | VREFH | | 0.45 | | V |
+| Source resistance of VREFL and of VREFH | | | 100 | ohm |
 | IBIAS | | 5 | | uA |
 | CLK frequency | | 50 | | MHz |
 | Load on OUT | | 2 | | pF |
 | Capacitance on the IBIAS pin | | 1 | 5 | pF |
 
 The three corners of sign-off are tt at 1.20 V and 25 C, ss at 1.08 V and 0 C (resistors and capacitors at their worst case), and ff at 1.32 V and 100 C (resistors and capacitors at their best case).
+
+The figures hold with IBIAS at 5 uA. A current 10% lower slows the code 0 to 63 step past 1 us at ss, 1.08 V, 100 C with worst-case passives: 1.047 us at 4.5 uA against 0.966 us at 5 uA (settling bench, leaves extracted, `signoff sim benches/crossings/divtap_crossings.toml settling --corner ss_1p08V_100C_rwcs --at ibias=4.5e-6`, 2026-12-26, outside CI).
 
 ## Electrical characteristics
 
@@ -78,6 +81,7 @@ Nominal devices unless the condition says otherwise.
 | Settling, code 0 to 63 | within 0.5 LSB | M | 0.780 | 0.875 | 0.699 | | us |
 | Slew, 20 to 80% | code 0 to 63 | E | 1.30 | 1.15 | 1.41 | | V/us |
 | Glitch area | codes 31 to 32 and back | E | 0.516 | 0.139 | 0.393 | 0.5 (stretch) | LSB ns |
+| Glitch area | codes 31 to 32 and back | W | 0.641 | 0.190 | 1.320 | 0.5 (stretch) | LSB ns |
 | Glitch area, loop term | VDDQ held | E | 0.009 | 0.009 | 0.177 | | LSB ns |
 | Glitch area, VDDQ droop term | normal run less held run | E | 0.507 | 0.130 | 0.304 | | LSB ns |
 | Overshoot past the new level, 1 LSB step | VDDQ held, worse edge | E | 0.0001 | 0.0008 | 0.085 | 0.4 | % |
@@ -89,7 +93,7 @@ Nominal devices unless the condition says otherwise.
 | PB settled within 10 mV after EN | | E | 160 | 293 | 191 | | ns |
 | PO settled within 10 mV after EN | | E | 125 | 224 | 82 | | ns |
 
-The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The fixed seed draws each device's mismatch in netlist order, so a device added ahead of the core gives the core a new draw, and a 30-sample figure can move by about half a mV without any change to the core. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). Every E, M and W figure comes from the CI run of 2026-12-26, after the decode's VDDQ bypass was added.
+The absolute error includes the drop of the string current in these source resistances. The absolute error is largest at code 0 at ff, where the buffer's systematic offset and the reference drops add. The specification's offset row runs 30 samples at tt, and the project runs the same 30 samples at ss and ff as well. The fixed seed draws each device's mismatch in netlist order, so a device added ahead of the core gives the core a new draw, and a 30-sample figure can move by about half a mV without any change to the core. The model figures come from the model bench at each corner, which fits the model from block runs and runs it on the same transfer and settling benches as the transistors (see Using the Verilog-A model). Every E, M and W figure comes from the CI run of 2026-12-26, after the decode's VDDQ bypass was added, except the W glitch row. That row comes from the glitch bench run on the whole macro extracted flat from the top's GDS, outside CI (`signoff sim` with the glitch bench added to a copy of `signoff/divtap_top.toml`, 2026-12-26).
 
 The loop is compensated for a code step without overshoot. A feed-forward cap of 1.2 pF across the divider's upper half and the Miller cap's nulling resistor hold the phase margin at 73 degrees or more at every code, and a 1 LSB step overshoots its new level by at most 0.085% of the step. The same cap slows the last approach of a large step, so the code 0 to 63 step takes 0.85 us at ss against 0.71 us before the revision.
 
@@ -268,7 +272,7 @@ Each bench is a plain ngspice deck under `benches/`, and its measurement is in `
 
 ## Not met or not characterised
 
-- The glitch area is a stretch row and is missed at tt, 0.516 LSB ns against 0.5. The loop's term is under 0.2 LSB ns at every corner; the rest is VDDQ's droop at the major carry (see Electrical characteristics). Two more VDDQ capacitors cut the droop on the schematic but not on the extracted decode, for a reason not yet found.
+- The glitch area is a stretch row and is missed at tt, 0.516 LSB ns against 0.5. The glitch figures are from the E run. On the whole macro extracted (W) the area is larger and the stretch row is missed at ff too: 0.641, 0.190 and 1.320 LSB ns at tt, ss and ff, the last on the falling edge, of which 1.176 LSB ns is the droop term. The loop's term is under 0.2 LSB ns at every corner; the rest is VDDQ's droop at the major carry (see Electrical characteristics). Two more VDDQ capacitors cut the droop on the schematic but not on the extracted decode, for a reason not yet found.
 - At the 1.08 V, 100 C crossings the PSRR at 100 kHz, code 63 (39.7 dB at ss with worst-case passives), the worst PSRR over the band (19.1 dB there) and the open-loop gain at code 63 (55.8 dB at ff) miss the project's own rows, and the settling of the two gate lines after EN misses 300 ns at four crossings (PB up to 660 ns, PO up to 529 ns; see Corner crossings).
 - The code 0 to 63 step settles in 0.85 us at ss, within the specification's 1 us but over the plan's 0.8 us design target.
 - The model's mismatch record (Using the Verilog-A model) reads each sample's taps on the string, with the tree and decode attached and drawn as well. The drop from a tap to SEL through the selected path keeps its nominal value from the card.
