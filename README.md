@@ -32,7 +32,7 @@ Every figure below comes from the `signoff run` of each configuration in `.ci/ru
 | Ripple transient at 1 MHz against the ac PSRR | within 3 dB | 0.006 dB | tt | met |
 | Phase margin into 2 pF, codes 0, 32, 40 and 63 | at least 55 deg | 73.2 deg (code 40) | ff | met |
 | Code 0 to 63 step settled within 0.5 LSB | at most 1 us | 0.85 us | ss | met |
-| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed; on the whole macro extracted, missed at ff too (1.320 LSB ns) |
+| Code-change glitch area, codes 31 to 32 and back (stretch) | at most 0.5 LSB ns | 0.516 LSB ns | tt | missed; on the whole macro extracted, outside CI, missed at ff too (1.320 LSB ns) |
 | EN to READY | at most 2 us | 1.905 us | all | met |
 | OUT at code 63 when READY rises | at most 0.5 LSB | 0.141 LSB | ff | met |
 | Active current from VDD and the references | at most 120 uA | 80.6 uA | tt | met |
