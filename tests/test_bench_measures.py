@@ -183,8 +183,17 @@ def test_power_up_takes_the_rise_after_the_release(tmp_path):
     assert figure(printed, "ready_error_lsb") == pytest.approx(0.2, abs=0.002)
 
 
+def test_power_up_starts_at_the_later_of_release_and_en(tmp_path):
+    # RST_N is released at 0.5 us and EN rises at 1.1 us, so READY is timed from EN. The known case has
+    # the other order, EN with the ramp and RST_N at 1.1 us, and gives the same 1.905 us.
+    code, printed = simulate("power_up_late_en.sp", tmp_path)
+    assert code == 0
+    assert figure(printed, "ready_us") == pytest.approx(1.905, abs=0.001)
+    assert figure(printed, "ready_error_lsb") == pytest.approx(0.4, abs=0.002)
+
+
 @pytest.mark.parametrize("name", ["power_up_no_ready.sp", "power_up_early_ready.sp", "power_up_no_release.sp",
-                                  "power_up_missing_out.sp"])
+                                  "power_up_no_en.sp", "power_up_missing_out.sp"])
 def test_power_up_bad_input_fails(name, tmp_path):
     assert_refused(*simulate(name, tmp_path), POWER_UP_FIGURES)
 

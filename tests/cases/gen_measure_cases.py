@@ -200,21 +200,25 @@ def wake_deck(title, pb_moves=True, po_moves=True, ready=True):
         "rpo podrive po 100k", "cpo po 0 1p"])
 
 
-def power_up_deck(title, out_ready, ready="normal", release=True, out=True):
-    """VDD ramped to 1.2 V in 100 ns, RST_N released at 1.1 us and READY 1.905 us later, OUT at the
-    rail until 2.9 us and at out_ready from 2.95 us."""
+def power_up_deck(title, out_ready, ready="normal", release=True, en="ramp", out=True):
+    """VDD ramped to 1.2 V in 100 ns, the wake started at 1.1 us and READY 1.905 us later, OUT at the
+    rail until 2.9 us and at out_ready from 2.95 us. EN rises with the ramp and RST_N is released at
+    1.1 us, or RST_N is released at 0.5 us and EN rises at 1.1 us ("late"), or EN stays low ("never")."""
     readies = {
         "normal": "pwl(0 0 3.005u 0 3.0051u 1.2)",
         "never": "0",
         "early": "pwl(0 0 50n 0 50.1n 1.2)",
         "glitch": "pwl(0 0 50n 0 50.1n 1.2 80n 1.2 80.1n 0 3.005u 0 3.0051u 1.2)",
     }
+    ens = {"ramp": "pwl(0 0 100n 1.2)", "late": "pwl(0 0 1.1u 0 1.1001u 1.2)", "never": "0"}
+    release_time, release_edge, en_on = ("0.5u", "0.5001u", "1.1u") if en == "late" else ("1.1u", "1.1001u", "1n")
     node = "out" if out else "other"
     return deck("power_up", title, [
-        ".param code=63 release=1.1u vdd=1.2",
+        f".param code=63 release={release_time} en_on={en_on} vdd=1.2",
         "vdd vdd 0 pwl(0 0 100n 1.2)", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
-        "* Drive RST_N and READY",
-        "vrstn rst_n 0 " + ("pwl(0 0 1.1u 0 1.1001u 1.2)" if release else "0"),
+        "* Drive RST_N, EN and READY",
+        "vrstn rst_n 0 " + (f"pwl(0 0 {release_time} 0 {release_edge} 1.2)" if release else "0"),
+        f"ven en 0 {ens[en]}",
         f"vready ready 0 {readies[ready]}", "",
         "* Hold OUT at the rail, then bring it to its level before READY",
         f"vout {node} 0 pwl(0 0 100n 1.2 2.9u 1.2 2.95u {out_ready:.9g})",
@@ -294,6 +298,9 @@ def cases():
         "power_up_early_ready.sp": power_up_deck("READY high from the ramp on", ideal(63), ready="early"),
         "power_up_no_release.sp": power_up_deck("RST_N is never released", ideal(63), release=False),
         "power_up_missing_out.sp": power_up_deck("no node named out", ideal(63), out=False),
+        "power_up_late_en.sp": power_up_deck("RST_N released at 0.5 us and EN raised at 1.1 us",
+                                             ideal(63) - 0.4 * LSB, en="late"),
+        "power_up_no_en.sp": power_up_deck("EN never rises", ideal(63), en="never"),
         "noise_resistor.sp": noise_deck("thermal noise of 10 and 40 kohm with 1 pF"),
         "noise_missing_out.sp": noise_deck("no node named out", out=False),
     }
