@@ -93,7 +93,7 @@ crossings: deps seq layout
 # The 3.3 V variant's crossings outside CI: skewed processes and the two supplies apart
 HV_CROSSINGS := sf_1p20V_2p97V_100C fs_1p20V_2p97V_0C ss_1p08V_3p63V_0C ff_1p32V_2p97V_100C
 crossings-hv: deps seq layout
-	@for corner in $(HV_CROSSINGS); do for bench in stability transfer supply_loss; do \
+	@for corner in $(HV_CROSSINGS); do for bench in stability transfer supply_loss power_up; do \
 	  signoff sim benches/crossings/divtap_hv_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings_hv/$${bench}_$$corner | grep '^row' || exit 1; done; done
 

@@ -406,6 +406,12 @@ tree and decode were drawn and simulated extracted as well.
      - major
      - VDDQ is tied to VDD while CLAMP is high.
      - power_up (project rows power_up_wake, macro_power_up_wake)
+   * - R41
+     - The variant's first wake after a 100 ns power-up ramp raised READY at
+       ss with OUT at the VDDH rail, since VDDQH was still charging.
+     - major
+     - VDDQH is tied to VDDH while the clamp is applied.
+     - power_up of divtap_hv (row power_up_wake)
    * - C1
      - Rows that the specification sets on the extracted core (PSRR at 100 kHz,
        phase margin) were judged on schematics, so layout capacitance or an LVS

@@ -5,7 +5,7 @@
 .include divtap_divider.sp
 .include divtap_hv_clamp.sp
 
-.subckt divtap_hv_core SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU VDD VDDH VSS
+.subckt divtap_hv_core SEL FBI FBO OUT IBIAS BIAS_EN CLAMP PU CLHB VDD VDDH VSS
 
 * Control inverters on VDD
 * As in divtap's core: short channel, where the lv NMOS leaks least; PU drives the string's 32 um foot switch
@@ -18,7 +18,8 @@ xclbn CLB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Control shifters into VDDH
 * Both inputs are VDD nodes that fall with VDD, so the hv side rests in power-down when VDD is lost.
-* The clamp's input is CLB: its NMOS conducts only while the clamp is released.
+* The clamp's input is CLB: its NMOS conducts only while the clamp is released. CLHB, low while the
+* clamp is applied or VDD is lost, gates the decode's filter bypass.
 xcten PU PD PDB VDDH VSS divtap_hv_ctrl
 xctcl CLB CLH CLHB VDDH VSS divtap_hv_ctrl
 

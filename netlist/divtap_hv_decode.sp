@@ -2,7 +2,7 @@
 .include divtap_hv_shift.sp
 
 .subckt divtap_hv_decode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 B0 B1 B2 B3 B4 B5
-+ BN0 BN1 BN2 BN3 BN4 BN5 VDD VDDH VSS
++ BN0 BN1 BN2 BN3 BN4 BN5 CLHB VDD VDDH VSS
 
 * The lv pair of each bit drives only the shifter's gates, so it keeps the least widths, NMOS
 * L 0.13 um and PMOS L 0.25 um against leakage on VDD.
@@ -35,6 +35,15 @@ XCQ7 VDDQH VSS cap_cmim w=40.8u l=40.8u
 XCQ8 VDDQH VSS cap_cmim w=40.8u l=40.8u
 XCQ9 VDDQH VSS cap_cmim w=40.8u l=40.8u
 XCQ10 VDDQH VSS cap_cmim w=40.8u l=40.8u
+
+* Filter bypass
+* VDDQH is tied to VDDH whenever CLHB is low: in power-down, through the wake's clamp phase and
+* once VDD is lost. CLHB is the core's clamp shifter output at VDDH levels. Through the filter alone
+* VDDQH takes several us to charge after power-up, and at about 1.2 V the pass gates cannot hold SEL
+* at the top taps. 2u/0.45u brings VDDQH within 10 mV of VDDH 0.6 us after a 100 ns ramp at ss with
+* worst-case caps, before the clamp can release 0.64 us after EN (power_up bench); 1u took 1.15 us.
+* Off, its gate and source both sit at VDDH, so it adds almost nothing across the filter.
+XQS VDDQH CLHB VDDH VDDH sg13_hv_pmos w=2u l=0.45u
 
 * Bit 0, 32 level-1 gates on each line
 XI0N1 INB0 CODE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -10,7 +10,7 @@
 vtap tap 0 {vrefl + code * (vrefh - vrefl) / 64}
 rtap tap sel {rtap}
 
-xcore sel fbi fbo out ibias bias_en clamp pu vdd vddh 0 divtap_hv_core
+xcore sel fbi fbo out ibias bias_en clamp pu clhb vdd vddh 0 divtap_hv_core
 cload out 0 2p
 vprobe fbi fbo 0
 

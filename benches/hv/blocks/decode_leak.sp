@@ -13,8 +13,9 @@ vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
+* CLHB at VDDH: the clamp is released and the filter bypass is off
 xdecode code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3
-+ bn4 bn5 vdd vddh 0 divtap_hv_decode
++ bn4 bn5 vddh vdd vddh 0 divtap_hv_decode
 
 .control
 set num_threads=1

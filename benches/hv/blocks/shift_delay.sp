@@ -12,8 +12,9 @@ rcode3 code_src code3 200
 rcode4 code_src code4 200
 rcode5 code_src code5 200
 
+* CLHB at VDDH: the clamp is released and the filter bypass is off
 xdecode code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3
-+ bn4 bn5 vdd vddh 0 divtap_hv_decode
++ bn4 bn5 vddh vdd vddh 0 divtap_hv_decode
 
 .control
 set num_threads=1

@@ -19,8 +19,9 @@ vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
+* CLHB at VDDH: the clamp is released and the filter bypass is off
 xdecode code0 code1 code2 code3 code4 code5 b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3
-+ bn4 bn5 vdd vddh 0 divtap_hv_decode
++ bn4 bn5 vddh vdd vddh 0 divtap_hv_decode
 xstring vrefh vrefl vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
 + t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53

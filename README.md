@@ -101,9 +101,9 @@ divtap_hv is divtap with its analog path on VDDH, a 3.3 V supply, and sg13_hv tr
  READY ◄────────┘                                             IBIAS (5 uA drawn out, from VDDH)
 ```
 
-Each code bit drives a cross-coupled hv level shifter from a pair of lv inverters on VDD, and hv drivers on VDDQH, a low-pass of VDDH, drive the tree's gates. bias_en and clamp cross into VDDH through divtap_hv_ctrl, a ratioed shifter whose hv NMOS conducts only while the macro is active, against a long hv PMOS load with its gate at VSS. Its output therefore falls back to the power-down state whenever VDD is lost, and the macro then draws no bias current and clamps OUT (review R32). The amplifier's first stage has a simple hv NMOS mirror, so the input pair keeps its headroom at code 0, where its gates sit at 0.15 V (review R31).
+Each code bit drives a cross-coupled hv level shifter from a pair of lv inverters on VDD, and hv drivers on VDDQH, a low-pass of VDDH, drive the tree's gates. bias_en and clamp cross into VDDH through divtap_hv_ctrl, a ratioed shifter whose hv NMOS conducts only while the macro is active, against a long hv PMOS load with its gate at VSS. Its output therefore falls back to the power-down state whenever VDD is lost, and the macro then draws no bias current and clamps OUT (review R32). While the clamp is applied, and whenever VDD is lost, an hv PMOS driven from the clamp's shifter ties VDDQH to VDDH, so the pass-gate drive is charged when the clamp releases, even on the first wake after a fast power-up. The amplifier's first stage has a simple hv NMOS mirror, so the input pair keeps its headroom at code 0, where its gates sit at 0.15 V (review R31).
 
-EN must be low whenever VDDH is outside 2.97 to 3.63 V, not only at power-up. The sequencer runs on VDD and cannot see VDDH, so if VDDH drops and returns while EN is high, the clamp is never applied and READY stays high while OUT climbs back (review R34).
+EN must be low whenever VDDH is outside 2.97 to 3.63 V, not only at power-up. The sequencer runs on VDD and cannot see VDDH, so if VDDH drops and returns while EN is high, the clamp is never applied and READY stays high while OUT climbs back (review R34). No further wait is needed once both supplies are in range: EN may rise as soon as they are.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -117,13 +117,13 @@ EN must be low whenever VDDH is outside 2.97 to 3.63 V, not only at power-up. Th
 
 ### Results of divtap_hv
 
-Every figure below comes from `signoff run signoff/divtap_hv.toml` on 2026-12-26 (7 min 44 s on 8 cores, the planted fault included), with the hv blocks as schematics and the string extracted. The worst of the three corners is given; VDD and VDDH move together (tt 1.2 and 3.3 V at 25 C, ss 1.08 and 2.97 V at 0 C, ff 1.32 and 3.63 V at 100 C). Every row is met except the model's agreement, whose model and bench are not built yet and which stands in `signoff/pending`, so the configuration ends with SIGNOFF OPEN.
+Every figure below comes from `signoff run signoff/divtap_hv.toml` on 2026-12-26 (7 min 13 s on 8 cores, the planted fault included), with the hv blocks as schematics and the string extracted. The worst of the three corners is given; VDD and VDDH move together (tt 1.2 and 3.3 V at 25 C, ss 1.08 and 2.97 V at 0 C, ff 1.32 and 3.63 V at 100 C). Every row is met except the model's agreement, whose model and bench are not built yet and which stands in `signoff/pending`, so the configuration ends with SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Corner | Typical |
 |---|---|---|---|---|
 | Whole chain with the sequencer, worst error at the check points | at most 0.5 LSB | 0.100 LSB | ss | 0.076 LSB |
 | Absolute error over all 64 codes | at most 0.4 LSB | 0.085 LSB | ff | 0.074 LSB |
-| Buffer input offset, mean and 3 sigma of 30 samples | within 5.6 mV | 3.52 mV (mean 0.26, sigma 1.09 mV) | tt | |
+| Buffer input offset, mean and 3 sigma of 30 samples | within 5.6 mV | 3.29 mV (mean -0.39, sigma 0.97 mV) | tt | |
 | PSRR from VDDH at 100 kHz, code 32 | at least 40 dB | 57.7 dB | ff | 59.3 dB |
 | PSRR from VDD at 100 kHz, code 32 | at least 40 dB | 64.6 dB | ss | 71.7 dB |
 | Ripple transient on VDDH at 1 MHz against the ac PSRR | within 3 dB | 0.015 dB | ss | 0.013 dB |
@@ -134,11 +134,12 @@ Every figure below comes from `signoff run signoff/divtap_hv.toml` on 2026-12-26
 | Overshoot of a 1 LSB code step, VDDQH held | at most 0.4% | 0.0005% | ff | 0.00001% |
 | EN to READY | at most 2 us | 1.905 us | all | 1.905 us |
 | OUT at code 63 when READY rises | at most 0.5 LSB | 0.089 LSB | ff | 0.076 LSB |
+| OUT at code 63 when READY first rises after a 100 ns ramp of both supplies from 0 V, EN raised at 1 us | at most 0.5 LSB | 0.089 LSB | ff | 0.076 LSB |
 | PB and PO settled within 10 mV after EN | at most 300 ns | 208 and 198 ns | ss | 134 and 97 ns |
 | IBIAS pin current once awake | 4.9 to 5.1 uA | 5.001 uA | ff | 5.000 uA |
 | Active current from VDDH, VDD and the references, code 63 | at most 120 uA (tt) | | | 92.4 uA |
-| Power-down current, sequencer excluded | at most 200 nA (ff) | 40.8 nA | ff | |
-| VDDH current 2 us after VDD is lost with EN high (review R32) | at most 200 nA | 10.4 nA | ff | 0.78 nA |
+| Power-down current, sequencer excluded | at most 200 nA (ff) | 43.6 nA | ff | |
+| VDDH current 2 us after VDD is lost with EN high (review R32) | at most 200 nA | 12.7 nA | ff | 2.56 nA |
 | OUT 2 us after VDD is lost with EN high (review R32) | at most 1 mV | 0.0012 mV | ff | 0.0010 mV |
 | PSRR from VDDH at 20 MHz, code 32 (stretch) | at least 20 dB | 33.0 dB | ss | 33.3 dB |
 | PSRR from VDD at 20 MHz, code 32 (stretch) | at least 20 dB | 91.2 dB | ss | 94.0 dB |
@@ -147,11 +148,11 @@ Every figure below comes from `signoff run signoff/divtap_hv.toml` on 2026-12-26
 | PSRR from VDDH and from VDD at 100 kHz, extended range (stretch) | at least 40 dB | 57.0 and 58.5 dB | ff, ss | |
 | Model against the transistors | within 0.25 LSB | not built | | |
 
-The supply bench feeds each group of the power-down budget from its own source (review R33). At ff the lv inverters on VDD draw 21.2 nA, the hv shifters and drivers 2.2 nA, and the rest of the macro with the references 17.4 nA. The planted fault `hv_ctrl_load_to_vddh` returns the control shifter's load gate to VDDH. Its shifter then keeps the macro active when VDD is lost, as in review R32 (78 uA from VDDH and OUT at 1.50 V at tt), and the loss_current row catches it.
+The supply bench feeds each group of the power-down budget from its own source (review R33). At ff the lv inverters on VDD draw 21.2 nA, the hv shifters and drivers 5.1 nA, and the rest of the macro with the references 17.4 nA. The planted fault `hv_ctrl_load_to_vddh` returns the control shifter's load gate to VDDH. Its shifter then keeps the macro active when VDD is lost, as in review R32 (78 uA from VDDH and OUT at 1.50 V at tt), and the loss_current row catches it.
 
-The glitch row measures the area against OUT's level at the end of a 1.5 us window. VDDQH recovers from the 51 to 80 mV droop of the major carry with its filter's time constant, about 2.5 us, so part of the slow drift lies in that level. With VDDQH held, the area is 0.05 LSB ns or less. Every operating point of the run was solved by ngspice's gmin stepping, with no transient fallback. This is fragile, and the note on the variant's operating points gives the counts to repeat after each change.
+The glitch row measures the area against OUT's level at the end of a 1.5 us window. VDDQH recovers from the 51 to 80 mV droop of the major carry with its filter's time constant, about 2.5 us, so part of the slow drift lies in that level. With VDDQH held, the area is 0.05 LSB ns or less. Every operating point of the run was solved with no transient fallback: by ngspice's gmin stepping, except two of the three power-up runs, which start with both supplies at 0 V and converged without it. This is fragile, and the note on the variant's operating points gives the counts to repeat after each change.
 
-`make crossings-hv` runs the stability, transfer and supply-loss benches at the skewed processes sf (100 C) and fs (0 C) with VDDH at 2.97 V and at the two supplies apart (ss with VDDH at 3.63 V, ff with VDDH at 2.97 V), outside CI. In its run of 2026-12-26 every row there was met. The pair's headroom at code 0 was lowest at sf, 100 C, at 43.3 mV, and 194.8 mV at fs, 0 C. The open-loop gain was at least 76.7 dB, the absolute error at most 0.084 LSB (0.081 LSB in the extended range), and the VDDH current after the loss of VDD at most 6.2 nA. All 16 runs were solved by gmin stepping.
+`make crossings-hv` runs the stability, transfer, supply-loss and power-up benches at the skewed processes sf (100 C) and fs (0 C) with VDDH at 2.97 V and at the two supplies apart (ss with VDDH at 3.63 V, ff with VDDH at 2.97 V), outside CI. In its run of 2026-12-26 every row there was met. The pair's headroom at code 0 was lowest at sf, 100 C, at 43.3 mV, and 194.8 mV at fs, 0 C. The open-loop gain was at least 76.7 dB, the absolute error at most 0.084 LSB (0.081 LSB in the extended range), the VDDH current after the loss of VDD at most 8.4 nA, and OUT's error at READY after a power-up ramp at most 0.087 LSB. None of the 20 runs took the transient operating point. All needed gmin stepping except three of the four power-up runs, which start with both supplies at 0 V.
 
 ## Sign-off
 
