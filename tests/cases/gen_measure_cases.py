@@ -210,15 +210,20 @@ def power_up_deck(title, out_ready, ready="normal", release=True, en="ramp", out
         "early": "pwl(0 0 50n 0 50.1n 1.2)",
         "glitch": "pwl(0 0 50n 0 50.1n 1.2 80n 1.2 80.1n 0 3.005u 0 3.0051u 1.2)",
     }
-    ens = {"ramp": "pwl(0 0 100n 1.2)", "late": "pwl(0 0 1.1u 0 1.1001u 1.2)", "never": "0"}
-    release_time, release_edge, en_on = ("0.5u", "0.5001u", "1.1u") if en == "late" else ("1.1u", "1.1001u", "1n")
+    # RST_N's release, EN's rise as the deck's parameters, and EN's source
+    ens = {
+        "ramp": ("1.1u", "1n", "pwl(0 0 100n 1.2)"),
+        "late": ("0.5u", "1.1u", "pwl(0 0 {en_on} 0 {en_on+100p} 1.2)"),
+        "never": ("1.1u", "1n", "0"),
+    }
+    release_time, en_on, en_source = ens[en]
     node = "out" if out else "other"
     return deck("power_up", title, [
         f".param code=63 release={release_time} en_on={en_on} vdd=1.2",
         "vdd vdd 0 pwl(0 0 100n 1.2)", "vrefh vrefh 0 0.45", "vrefl vrefl 0 0.15", "",
         "* Drive RST_N, EN and READY",
-        "vrstn rst_n 0 " + (f"pwl(0 0 {release_time} 0 {release_edge} 1.2)" if release else "0"),
-        f"ven en 0 {ens[en]}",
+        "vrstn rst_n 0 " + ("pwl(0 0 {release} 0 {release+100p} 1.2)" if release else "0"),
+        f"ven en 0 {en_source}",
         f"vready ready 0 {readies[ready]}", "",
         "* Hold OUT at the rail, then bring it to its level before READY",
         f"vout {node} 0 pwl(0 0 100n 1.2 2.9u 1.2 2.95u {out_ready:.9g})",
